@@ -1,0 +1,26 @@
+calla-sink supply current bench
+* ------------------------------------------------------------------
+* idd.sp  supply current with every unit dumped
+* ------------------------------------------------------------------
+* CANCEL=0 dumps all seven units into VDD, the largest draw.
+.param vdd=1.8 cancel=0 residual=0 testmode=0
+.include board.spice
+.csparam out_rest = {out_rest}
+
+vsupply  vdd  0  {vdd}
+iph      vcm  in  dc {iph_dc}
+xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
++        tser tshunt tout vtest tpad  calla_sink
+
+.control
+save out vsupply#branch
+op
+let rest_mv = (v(out) - out_rest)*1000
+echo "rest_mv = $&rest_mv"
+
+tran 1u 200u
+meas tran supply_avg avg i(vsupply) from=100u to=200u
+let idd_ua = -supply_avg*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

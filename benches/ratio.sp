@@ -1,0 +1,41 @@
+calla-sink ratio bench
+* ------------------------------------------------------------------
+* ratio.sp  unit-to-reference current ratio of the sink array
+* ------------------------------------------------------------------
+.param vdd=1.8
+.include ../spice/cancel_array.spice
+
+* ---------------------------------------------------------------- supply and reference
+vsupply  vdd  0    {vdd}
+isink    vdd  vg   7u
+
+* ---------------------------------------------------------------- drains at VCM
+vd0      d0   0    0.80
+vd1      d1   0    0.80
+vd2      d2   0    0.80
+vd3      d3   0    0.80
+vd4      d4   0    0.80
+vd5      d5   0    0.80
+vd6      d6   0    0.80
+
+xdut     vg d0 d1 d2 d3 d4 d5 d6 0  cancel_array
+
+* ---------------------------------------------------------------- worst unit
+.control
+op
+let unit = vector(7)
+let unit[0] = -i(vd0)
+let unit[1] = -i(vd1)
+let unit[2] = -i(vd2)
+let unit[3] = -i(vd3)
+let unit[4] = -i(vd4)
+let unit[5] = -i(vd5)
+let unit[6] = -i(vd6)
+let error_pct = 100 * vecmax(abs(unit / 1u - 1))
+let vg_v = v(vg)
+let headroom_v = v(vdd) - v(vg)
+echo "error_pct = $&error_pct"
+echo "vg_v = $&vg_v"
+echo "headroom_v = $&headroom_v"
+.endc
+.end

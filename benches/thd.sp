@@ -1,0 +1,27 @@
+calla-sink THD bench
+* ------------------------------------------------------------------
+* thd.sp  1 kHz, 2 uA peak over the cancelled DC
+* ------------------------------------------------------------------
+.param vdd=1.8 cancel=5 residual=0 testmode=0
+.include board.spice
+.csparam out_rest = {out_rest}
+
+vsupply  vdd  0  {vdd}
+iph      vcm  in  dc {iph_dc} sin({iph_dc} 2u 1k)
+xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
++        tser tshunt tout vtest tpad  calla_sink
+
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13
+
+.control
+save out vcm vdd isink
+op
+let rest_mv = (v(out) - out_rest)*1000
+echo "rest_mv = $&rest_mv"
+
+* 1 ms to settle, then four whole periods on a 1 us grid
+tran 1u 5m 0 1u
+linearize out
+wrdata thd_out.txt v(out)
+.endc
+.end

@@ -1,0 +1,70 @@
+* ------------------------------------------------------------------
+* test_mux.spice  test injection T-switch and pad switch
+* ------------------------------------------------------------------
+
+.subckt test_mux vtest in out tpad vcm tser tshunt tout vdd vss
+
+* ---------------------------------------------------------------- injection resistor
+* Twenty whole units of the shared 50 kOhm res_high_po, so Rf/Rinj = 4/20
+xrinj1   vtest  rinj1   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj2   rinj1  rinj2   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj3   rinj2  rinj3   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj4   rinj3  rinj4   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj5   rinj4  rinj5   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj6   rinj5  rinj6   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj7   rinj6  rinj7   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj8   rinj7  rinj8   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj9   rinj8  rinj9   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj10  rinj9  rinj10  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj11  rinj10 rinj11  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj12  rinj11 rinj12  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj13  rinj12 rinj13  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj14  rinj13 rinj14  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj15  rinj14 rinj15  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj16  rinj15 rinj16  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj17  rinj16 rinj17  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj18  rinj17 rinj18  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj19  rinj18 rinj19  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+xrinj20  rinj19 inject  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+
+* ---------------------------------------------------------------- T-switch
+* Low-Vt transmission gates are used because at VCM, with body effect, the
+* standard devices are barely on at ss_cold (VGS 0.91 V, VTH near 0.9 V).
+
+* S1, tester side
+xs1n  inject  tser     middle  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ID/W 130 uA/um at VGS 1.0, 0.4 kOhm at ss_cold
+xs1p  inject  tser_b   middle  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ID/W 17 uA/um at VSG 0.8
+
+* S2, input side
+xs2n  in      tser     middle  vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 0.74 kOhm at ss_cold, least junction on IN
+xs2p  in      tser_b   middle  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5  l=0.35  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 0.74 kOhm at ss_cold, least junction on IN
+
+* S3, shunt to VCM
+xs3n  middle  tshunt   vcm     vss  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ only holds off-leakage of S1
+xs3p  middle  tshunt_b vcm     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ only holds off-leakage of S1
+
+* ---------------------------------------------------------------- pad switch
+xtn   out     tout     padside vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ID/W 130 uA/um at VGS 1.0, 1.1 kOhm at ss_cold
+xtp   out     tout_b   padside vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ID/W 17 uA/um at VSG 0.8
+
+* Isolation resistor of 6.5 kOhm, so the op-amp sees mostly a resistance and
+* not the 100 pF tester load. It costs under 0.1% of the ratio in the 10 MOhm.
+xriso padside tpad    vss  sky130_fd_pr__res_high_po  w=0.69  l=12.7
+
+* ---------------------------------------------------------------- drivers
+xitsn  tser_b    tser    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum, gate load only
+xitsp  tser_b    tser    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ twice the NMOS for balance
+xithn  tshunt_b  tshunt  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xithp  tshunt_b  tshunt  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xiton  tout_b    tout    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xitop  tout_b    tout    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+
+* ---------------------------------------------------------------- wiring
+cw_inject   inject    vss  20f  $ wire estimate
+cw_middle   middle    vss  5f   $ wire estimate
+cw_padside  padside   vss  10f  $ wire estimate
+cw_tser_b   tser_b    vss  10f  $ wire estimate
+cw_tshunt_b tshunt_b  vss  5f   $ wire estimate
+cw_tout_b   tout_b    vss  5f   $ wire estimate
+
+.ends test_mux
