@@ -30,7 +30,10 @@ yet, so no covering run is on an extracted layout.
        seven units turn into 214 to 371 pA at CANCEL=7, ff_hot.
      - high
      - No filter on the gate line. The reference leg is seven unit cells, so
-       its noise equals that of the seven units.
+       its noise equals that of the seven units. No capacitor is placed on
+       the gate line. Its own pole is near 0.58 MHz at tt (an AC run of the
+       array alone, outside the benches), below the 1 MHz that the plan
+       allows for an added capacitor but far above the 20 kHz band.
      - Row ``noise`` at every corner, with the source split of
        ``make noise CANCEL=7 CORNER=ff_hot``.
    * - R2

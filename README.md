@@ -41,6 +41,17 @@ The figures below come from `signoff run signoff/calla_sink.toml` on the schemat
 
 The model rows, the controller's logic and flow rows, the drawn array and the planted faults are not built yet. They are listed in `signoff/pending`, which CI prints.
 
+The benches hold the IP to the conditions in the following table.
+
+| condition | value |
+|---|---|
+| photodiode at IN | 30 pF in parallel with 1 GOhm to VCM; its DC equals the code in uA, plus an offset of half a unit in the between-code THD runs |
+| OUT load | 2 pF sampling stage |
+| tester on TPAD | 100 pF in parallel with 10 MOhm to ground, assumed |
+| VCM | 0.80 V from the host reference through 50 Ohm |
+| ISINK, IBIAS | 7 uA and 2 uA drawn from VDD, with 0.1 V of compliance |
+| SEL, TSER, TSHUNT, TOUT | VDD-referred logic levels through 1 kOhm |
+
 ## 2 Tools
 
 The project needs these tools on the machine:
