@@ -14,7 +14,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all install typ corners noise mc testmode array model test tables clean
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean
 
 all: typ
 
@@ -67,6 +67,11 @@ test: install
 
 tables: install
 	$(PYTHON) tools/gmid.py tables/gmid
+
+plots: install
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(SIM) main --corner tt
+	$(PYTHON) tools/plot_main.py build/signoff/calla_sink.sim.main/spec/main/tt doc/plots/main_tt.png
 
 clean:
 	rm -rf build spec

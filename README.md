@@ -39,6 +39,10 @@ The figures below come from `signoff run signoff/calla_sink.toml` on the schemat
 | output offset, CANCEL=7 with 7 uA | within 100 mV | -4.4 mV | ss_cold |
 | start-up after a 10 us supply ramp | at most 2 ms | 0.012 ms | ss_cold |
 
+The main bench at tt shows OUT following the residual with the 7 uA of DC cancelled. The plot is made by `make plots` (tools/plot_main.py) from that schematic run.
+
+![main bench at tt](doc/plots/main_tt.png)
+
 The model rows, the controller's logic and flow rows, the drawn array and the planted faults are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 The benches hold the IP to the conditions in the following table.
@@ -80,6 +84,7 @@ The other targets are listed below.
 | `make mc` | ratio and testmode benches with 30 fixed-seed mismatch samples at every corner |
 | `make testmode` | test-mode ratio at every corner, and the loop in test mode |
 | `make tables` | regenerates the gm/ID tables in `tables/gmid` |
+| `make plots` | reruns the main bench at tt and redraws `doc/plots/main_tt.png` (installs matplotlib) |
 | `make array`, `make model` | not built yet; each fails with a message |
 
 ## 4 Layout of the repository
