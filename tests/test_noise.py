@@ -2,7 +2,6 @@
 # test_noise.py  known answers for the noise integration
 # ------------------------------------------------------------------
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -114,12 +113,11 @@ def test_split_fails_without_device_vectors():
         noise.split(plot)
 
 
-def test_main_reads_a_raw_file(tmp_path, capsys):
-    source = (pytest.importorskip("pathlib").Path(__file__).parent / "cases" / "noise_density.raw")
-    (tmp_path / "noise_density.raw").write_text(source.read_text())
+def test_main_reads_a_raw_file(tmp_path, capsys, noise_raw):
+    (tmp_path / "noise_density.raw").write_text(noise_raw.read_text())
     assert noise.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # r1 1 kOhm and r2 2 kOhm in series at 300.15 K: 4kT/3k in the case file's band
+    # 1 kOhm and 2 kOhm in series at 300.15 K: 4kT/3k over the band
     assert float(printed["in_rms_pa"]) == pytest.approx(
         1e12 * math.sqrt(4 * 1.380649e-23 * 300.15 / 3e3 * (20e3 - 1)), rel=2e-3)
 
