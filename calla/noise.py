@@ -25,7 +25,7 @@ SOURCES = [
     ("rf",         r"\.xfb\."),
     ("opamp",      r"\.x(amp|bias)\."),
     ("switches",   r"\.x(steer|mux)\."),
-    ("photodiode", r"^r\w*pd$|\.?rpd$"),
+    ("photodiode", r"^rpd$"),
     ("bench",      r"^[rv]\w*$"),
 ]
 
