@@ -12,9 +12,10 @@ The plan was reviewed before design work by reviewers who had no part in
 it. Each finding is kept below with its failing case, its severity, the fix
 taken and the run that covers it. Findings N1 and N2 come from a second
 reading of the plan and the specification. The covering runs are rows of
-``signoff/calla_sink.toml`` unless the table says otherwise. Every run named
-here exists on the schematic today. The extracted cancel_array does not exist
-yet, so no covering run is on an extracted layout.
+``signoff/calla_sink.toml`` unless the table says otherwise. The rows run
+on the schematic today. A covering run that does not exist yet is named as
+such in its row. The extracted cancel_array does not exist yet, so no covering
+run is on an extracted layout.
 
 .. list-table::
    :header-rows: 1
