@@ -14,7 +14,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck
 
 all: typ
 
@@ -50,14 +50,21 @@ testmode: install
 	$(SIM) testmode --corner $(CORNERS)
 	$(SIM) loop --corner $(CORNERS) --at cancel=0 --at testmode=1
 
-array:
-	@echo "make array: the drawn cancel_array (gdstk layout, DRC, LVS, extraction) is not built yet"; exit 1
+.PHONY: gds
+
+gds: install
+	$(PYTHON) layout/cancel_array.py
+
+array: gds
+	signoff run signoff/cancel_array.toml
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
 
 model:
 	@echo "make model: the Python model of gain, unit errors and noise is not built yet"; exit 1
 
 # ---------------------------------------------------------------- checks
-test: install
+test: install gds
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -75,3 +82,32 @@ plots: install
 
 clean:
 	rm -rf build spec
+
+# ---------------------------------------------------------------- review runs
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_passive_low,ff_passive_high
+CROSS     := signoff sim -j 4 review/crossings.toml
+
+# Every bench runs even after a miss. Row main_gain_typ holds tt only, so
+# its figures at the crossings are printed as misses and judge nothing.
+crossings: install gds
+	-$(CROSS) ratio    --corner $(CROSSINGS) --out build/crossings/ratio
+	-$(CROSS) leak     --corner $(CROSSINGS) --out build/crossings/leak
+	-$(CROSS) testmode --corner $(CROSSINGS) --out build/crossings/testmode
+	-$(CROSS) loop     --corner $(CROSSINGS) --at cancel=0,7 --at testmode=0 --out build/crossings/loop
+	-$(CROSS) startup  --corner $(CROSSINGS) --out build/crossings/startup
+	-$(CROSS) main     --corner $(CROSSINGS) --out build/crossings/main
+	-$(CROSS) vcm      --corner $(CROSSINGS) --at cancel=0,7 --out build/crossings/vcm
+
+loopcheck: install gds
+	$(SIM) loop_out --corner tt --at cancel=0,7
+	$(SIM) loop     --corner tt --at cancel=0,7 --at testmode=0
+
+# ---------------------------------------------------------------- placement gradient
+# 0.1 mV and 0.1 % per cell pitch are assumed gradients, not measured ones
+CENTROID_VT  := 0.1 0.1
+CENTROID_RSS := 0.1 0.1
+
+centroid: install
+	$(SIM) gradient --corner tt --out build/centroid
+	$(PYTHON) -m calla.gradient build/centroid/spec/gradient/tt layout/cancel_array.py \
+	  --vt $(CENTROID_VT) --rss $(CENTROID_RSS)

@@ -11,6 +11,14 @@ iph      vcm  in  dc {iph_dc} ac 1
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 +        tser tshunt tout vtest tpad  calla_sink
 
+* ---------------------------------------------------------------- host ISINK noise
+* The host may put 0.7 pA/rtHz on ISINK. A noiseless source scales the
+* thermal noise of rhost to that density at the run's temperature and
+* adds it to ISINK with no DC and no load. ngspice takes an instance
+* temp= on a resistor as an offset, so the scaling uses temper instead.
+rhost    host_noise  0      1k
+bhost    vdd  isink  i = v(host_noise)*0.7p/sqrt(4*1.380649e-23*(temper+273.15)*1k)
+
 .control
 set filetype=ascii
 op

@@ -33,9 +33,9 @@ let unit[5] = -i(vd5)
 let unit[6] = -i(vd6)
 let error_pct = 100 * vecmax(abs(unit / 1u - 1))
 let vg_v = v(vg)
-let headroom_v = v(vdd) - v(vg)
+let vref_headroom_v = v(vdd) - v(vg)
 echo "error_pct = $&error_pct"
 echo "vg_v = $&vg_v"
-echo "headroom_v = $&headroom_v"
+echo "vref_headroom_v = $&vref_headroom_v"
 .endc
 .end

@@ -26,6 +26,7 @@ SOURCES = [
     ("opamp",      r"\.x(amp|bias)\."),
     ("switches",   r"\.x(steer|mux)\."),
     ("photodiode", r"^rpd$"),
+    ("isink_host", r"^rhost$"),
     ("bench",      r"^[rv]\w*$"),
 ]
 
@@ -151,7 +152,12 @@ def main(argv=None):
     except (rawfile.RawError, NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"in_rms_pa = {total * 1e12:.4f}")
+    if "isink_host" not in groups:
+        print("error: the noise plot has no host ISINK allowance (rhost)", file=sys.stderr)
+        return 1
+    own = math.sqrt(max(total ** 2 - groups["isink_host"] ** 2, 0.0))
+    print(f"in_rms_pa = {own * 1e12:.4f}")
+    print(f"in_host_rms_pa = {total * 1e12:.4f}")
     for label in sorted(groups, key=groups.get, reverse=True):
         print(f"split_{label}_pa = {groups[label] * 1e12:.4f}")
     return 0

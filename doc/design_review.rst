@@ -11,11 +11,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in
 it. Each finding is kept below with its failing case, its severity, the fix
 taken and the run that covers it. Findings N1 and N2 come from a second
-reading of the plan and the specification. The covering runs are rows of
-``signoff/calla_sink.toml`` unless the table says otherwise. The rows run
-on the schematic today. A covering run that does not exist yet is named as
-such in its row. The extracted cancel_array does not exist yet, so no covering
-run is on an extracted layout.
+reading of the plan and the specification, and R10 to R12 from the review
+of the first landed schematic. The covering runs are rows of
+``signoff/calla_sink.toml`` unless the table says otherwise. Those rows
+simulate cancel_array as extracted from its layout and every other block as
+its schematic. A covering run that does not exist yet is named as such in
+its row.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +28,12 @@ run is on an extracted layout.
      - Fix
      - Covered by
    * - R1
-     - An RC filter on the shared gate line leaves kT/C in band, which the
-       seven units turn into 214 to 371 pA at CANCEL=7, ff_hot.
+     - A filter on the shared gate line adds its resistor's noise, which
+       the seven units convert in phase at CANCEL=7. With its corner above
+       20 kHz the filter passes that noise. With its corner below 1 Hz it
+       needs a pseudo-resistor, whose leakage moves the gate and whose time
+       constant of a second or more sets how fast the gate line recovers
+       after start-up or a disturbance.
      - high
      - No filter on the gate line. The reference leg is seven unit cells, so
        its noise equals that of the seven units. No capacitor is placed on
@@ -43,14 +48,18 @@ run is on an extracted layout.
      - high
      - ISINK feeds the seven-cell reference leg directly, with no mirror in
        the sink path.
-     - Row ``noise`` and its split (``split_reference_pa``). The model's
-       reference-leg term is not built yet.
+     - Row ``noise``, and its split on the schematic array
+       (``split_reference_pa`` of the noise bench run with
+       ``--schematic``, 91.5 pA at ff_hot). The model's reference-leg term
+       is not built yet.
    * - R3
      - Unit flicker noise was missing from the budget. Small units give
        98 to 219 pA.
      - high
      - Units of 160 um2 (W 20 um, L 8 um) at VR near 0.40 V.
-     - Row ``noise`` and its split (``split_units_flicker_pa``).
+     - Row ``noise``, and its split on the schematic array
+       (``split_units_flicker_pa`` with ``--schematic``, 37.4 pA at
+       ff_hot).
    * - R4
      - A cascoded feed of VREF drops out at ss_cold and lowers all units
        together.
@@ -65,9 +74,11 @@ run is on an extracted layout.
      - medium
      - pfet_01v8_lvt pair with its n-well on the common source, one tail
        device.
-     - Rows ``phase_margin``, ``main_gain`` and ``thd`` at ss_cold. The VCM
-       sweep at the slow-and-cold crossing has been run only as a block
-       check of the op-amp, not as a recorded bench.
+     - Row ``vcm_range`` (benches/vcm.sp) sweeps VCM from 0.40 V to 1.20 V
+       at CANCEL=0 and 7 at every corner. The residual transimpedance stays
+       within 1 % of its 0.80 V value over at least +/-280 mV (ff_hot, low
+       side) against the +/-50 mV that the row holds, and over the whole
+       +/-400 mV sweep at ss_cold.
    * - R6
      - Test mode entered with a code set drives OUT to the rail, so the
        ratio reads near 0.
@@ -81,8 +92,12 @@ run is on an extracted layout.
      - medium
      - The loop bench uses Tian's two injections at the op-amp's inverting
        input. Bandwidth comes from a closed-loop transimpedance run.
-     - Rows ``phase_margin`` and ``bandwidth``. The comparison of both
-       methods at tt has not been run.
+     - Rows ``phase_margin`` and ``bandwidth``. ``make loopcheck`` ran
+       benches/loop_out.sp (one series source at OUT) beside the loop bench
+       at tt. The single source reads 93.3 deg at 1.55 MHz at CANCEL=0 and
+       93.3 deg at 1.54 MHz at CANCEL=7. Tian's method reads 77.0 deg at
+       1.90 MHz and 77.1 deg at 1.89 MHz. The single source reads 16 deg
+       high, as the finding predicts.
    * - R8
      - The literal test ratio is -0.200 V/V and fails a positive window.
      - medium
@@ -111,7 +126,160 @@ run is on an extracted layout.
      - Row ``phase_margin_test`` (loop bench in test mode) and the tester
        load in the testmode bench.
 
-2 Checked and found sound
+   * - R10
+     - ISINK reaches IN one to one at CANCEL=7. A plain 7 uA source's shot
+       noise adds 212 pA and brings ff_hot to about 255 pA, while the
+       board's noiseless ISINK hides it.
+     - high
+     - ISINK's noise is a host requirement of at most 0.7 pA/rtHz from
+       1 Hz to 20 kHz. The noise bench adds exactly that allowance through a
+       noiseless source driven by a resistor's thermal noise, and prints the
+       IP's figure without it (``in_rms_pa``) and with it
+       (``in_host_rms_pa``). The split has an ``isink_host`` term.
+     - Rows ``noise`` (143.5 pA worst, ff_hot) and ``noise_host`` (174.1 pA
+       worst, ff_hot, against 250 pA) at every corner. The ISINK term is
+       98.6 pA at every corner.
+   * - R11
+     - VDD - VG is 0.571 V at ss_cold against the 0.5 V of compliance given
+       to the host's ISINK source, and the board's source works down to
+       0.1 V, so no bench would see a host source drop out.
+     - medium
+     - A row holds VDD - VG at 0.5 V or more. The host's compliance of
+       0.5 V is stated with the bench conditions in the README.
+     - Row ``vref_headroom`` on the ratio bench, 30 samples at every corner
+       on the extracted array. Worst 0.570 V at ss_cold.
+   * - R12
+     - The plan gave kT/C as the in-band noise of a gate-line filter
+       whatever its resistor. With the corner below the band that noise
+       falls as 1/R.
+     - low
+     - R1 is restated above with the right reason.
+     - This table.
+
+2 Crossings
+-----------
+
+The signed-off corners are tt, ss_cold and ff_hot. Each block's shortest
+bench was also run once, outside CI, at the crossings that the
+specification's ranges allow. ``make crossings`` runs them through
+``review/crossings.toml``, which adds the five corners below to the
+sign-off configuration. The runs used cancel_array extracted from its
+layout and every other block as its schematic, with 30 mismatch samples for
+the ratio and test-mode rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot_low
+     - ss
+     - 1.71 V
+     - 70 C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 70 C
+     - low
+   * - ff_cold_high
+     - ff
+     - 1.89 V
+     - -20 C
+     - low
+   * - ss_passive_low
+     - ss
+     - 1.71 V
+     - -20 C
+     - low
+   * - ff_passive_high
+     - ff
+     - 1.89 V
+     - 70 C
+     - high
+
+Every block kept working and every limit was met at every crossing. The
+worst figure of each crossing is given in the following table. Row
+main_gain_typ holds tt alone and is not judged here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - ss_passive_low
+     - ff_passive_high
+   * - Ratio error, % (3)
+     - 0.39
+     - 0.33
+     - 0.38
+     - 0.40
+     - 0.38
+   * - VDD - VG, V (0.5 min)
+     - 0.606
+     - 0.761
+     - 0.900
+     - 0.703
+     - 0.797
+   * - Test-switch leakage, pA (100)
+     - 0.38
+     - 0.38
+     - 0.29
+     - 0.11
+     - 0.20
+   * - Test ratio, V/V (0.196 to 0.204)
+     - 0.1988 to 0.2002
+     - 0.1989 to 0.2003
+     - 0.1990 to 0.2004
+     - 0.1987 to 0.2001
+     - 0.1990 to 0.2004
+   * - Phase margin, deg (55 min)
+     - 79.1
+     - 72.2
+     - 75.1
+     - 74.0
+     - 80.3
+   * - Bandwidth, kHz (40 min)
+     - 63.6
+     - 105.7
+     - 109.8
+     - 113.4
+     - 61.6
+   * - Start-up, ms (2)
+     - 0.011
+     - 0.004
+     - 0.005
+     - 0.006
+     - 0.009
+   * - Transimpedance, kOhm (160 to 240)
+     - 229.1
+     - 177.2
+     - 169.4
+     - 164.1
+     - 236.5
+   * - Output offset, mV (+/-100)
+     - -4.3
+     - -3.0
+     - -2.8
+     - -3.1
+     - -4.3
+   * - VCM range, mV (50 min)
+     - 350
+     - 280
+     - 400
+     - 340
+     - 260
+
+The closest approach is the transimpedance at ff_passive_high, 1.5 %
+inside its upper limit, where the res_high_po of Rf is at its high corner
+and hot. The VCM range is capped at 400 mV by the sweep.
+
+3 Checked and found sound
 -------------------------
 
 Signal polarity, unit drain headroom, OUT swing at high resistance, the Rf

@@ -51,3 +51,11 @@ Sweep parameter not seen by the sign-off tool
    ``.param`` written with spaces after its equals sign, which the tool's
    scan of the deck did not read as a use, so it refused the run. The
    expression is written without spaces.
+
+Host ISINK allowance 4 % high
+   The first ISINK allowance in the noise bench was the thermal noise of a
+   resistor given ``temp=27``. ngspice takes an instance temperature on a
+   resistor as an offset above the circuit's, so the term read 102.9 pA at
+   tt instead of 98.6 pA. The allowance is now a noiseless B source that
+   scales the resistor's noise by the run's ``temper``, 0.7 pA/rtHz at
+   every corner, and the known-answer case checks it.

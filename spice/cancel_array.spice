@@ -44,18 +44,9 @@ xref4       vg   vg   vss  cancel_array_cell
 xref5       vg   vg   vss  cancel_array_cell
 xref6       vg   vg   vss  cancel_array_cell
 
-* end dummies
+* dummies, at both ends and beside the centre
 xdummy0     vss  vss  vss  cancel_array_cell
 xdummy1     vss  vss  vss  cancel_array_cell
-
-* wire estimates, common-centroid routing
-cw_vg   vg   vss  40f
-cw_d0   d0   vss  15f
-cw_d1   d1   vss  15f
-cw_d2   d2   vss  15f
-cw_d3   d3   vss  15f
-cw_d4   d4   vss  15f
-cw_d5   d5   vss  15f
-cw_d6   d6   vss  15f
+xdummy2     vss  vss  vss  cancel_array_cell
 
 .ends cancel_array

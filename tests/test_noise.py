@@ -118,8 +118,19 @@ def test_main_reads_a_raw_file(tmp_path, capsys, noise_raw):
     assert noise.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # 1 kOhm and 2 kOhm in series at 300.15 K: 4kT/3k over the band
-    assert float(printed["in_rms_pa"]) == pytest.approx(
-        1e12 * math.sqrt(4 * 1.380649e-23 * 300.15 / 3e3 * (20e3 - 1)), rel=2e-3)
+    resistors = 4 * 1.380649e-23 * 300.15 / 3e3
+    host = 0.7e-12 ** 2
+    band = 20e3 - 1
+    assert float(printed["in_rms_pa"]) == pytest.approx(1e12 * math.sqrt(resistors * band), rel=2e-3)
+    assert float(printed["in_host_rms_pa"]) == pytest.approx(1e12 * math.sqrt((resistors + host) * band), rel=2e-3)
+    assert float(printed["split_isink_host_pa"]) == pytest.approx(1e12 * math.sqrt(host * band), rel=2e-3)
+
+
+def test_main_fails_without_the_host_allowance(tmp_path, capsys, monkeypatch):
+    white = np.full_like(FREQUENCY, 1e-13)
+    monkeypatch.setattr(noise.rawfile, "read", lambda path: plot_of({"rpd": white}))
+    assert noise.main([str(tmp_path)]) == 1
+    assert "host" in capsys.readouterr().err
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys):

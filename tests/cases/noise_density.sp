@@ -6,6 +6,11 @@ noise_density known-answer case for the calla tests
 iin      0    in   dc 0 ac 1
 r1       in   mid  1k
 r2       mid  0    2k
+
+* host allowance as in the noise bench, 0.7 pA/rtHz into in
+rhost    host_noise  0  1k
+bhost    0    in   i = v(host_noise)*0.7p/sqrt(4*1.380649e-23*(temper+273.15)*1k)
+
 .control
 set filetype=ascii
 noise v(in) iin dec 5 0.5 40k 1

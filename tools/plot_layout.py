@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# plot_layout.py  layer picture of a drawn block
+# ------------------------------------------------------------------
+"""Draw the main layers of a GDS top cell, flattened, for the documentation.
+
+Usage: python3 tools/plot_layout.py LAYOUT.gds OUT.png
+"""
+import sys
+from pathlib import Path
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+from matplotlib.patches import Patch  # noqa: E402
+
+# bottom to top
+LAYERS = [
+    # name        layer  type  colour      alpha
+    ("diffusion", 65,    20,   "#2e8b57",  0.55),
+    ("tap",       65,    44,   "#8fbc8f",  0.55),
+    ("poly",      66,    20,   "#d62728",  0.55),
+    ("poly res",  86,    20,   "#ff9896",  0.25),
+    ("li",        67,    20,   "#9467bd",  0.30),
+    ("metal1",    68,    20,   "#1f77b4",  0.45),
+    ("metal2",    69,    20,   "#ff7f0e",  0.55),
+    ("metal3",    70,    20,   "#7f7f7f",  0.55),
+]
+
+
+def main():
+    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    top = gdstk.read_gds(source).top_level()[0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+
+    figure, axis = plt.subplots(figsize=(8, 8 * (y1 - y0) / (x1 - x0) + 0.6), dpi=90)
+    handles = []
+    for name, layer, datatype, colour, alpha in LAYERS:
+        polygons = top.get_polygons(layer=layer, datatype=datatype)
+        axis.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour, edgecolors="none",
+                                           alpha=alpha))
+        handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
+
+    axis.set_xlim(x0, x1)
+    axis.set_ylim(y0, y1)
+    axis.set_aspect("equal")
+    axis.set_xlabel("um")
+    axis.set_title(f"{top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=9)
+    axis.legend(handles=handles, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=len(LAYERS),
+                frameon=False)
+    figure.tight_layout()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+
+
+if __name__ == "__main__":
+    main()

@@ -20,30 +20,52 @@ At full code the sink sets the noise floor. Each unit is an nfet_01v8 of 160 um2
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/calla_sink.toml` on the schematic netlists of every block (transistors, junction areas and estimated wire loads; no block is drawn or extracted yet). Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
+The figures below come from `signoff run signoff/calla_sink.toml`, in which cancel_array is simulated as extracted from its layout (capacitance only) and every other block as its schematic netlist (transistors, junction areas and estimated wire loads). Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
 
-| figure | limit | worst on the schematic | where |
-|---|---|---|---|
-| unit-to-reference ratio error | at most 3 % | 0.51 % | ss_cold, mismatch |
-| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 143.5 pA | ff_hot |
-| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -113.0 dBc | ff_hot |
-| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.9 dBc | ss_cold |
-| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.2 deg | ff_hot |
-| TIA phase margin in test mode, tester on TPAD | at least 55 deg | 75.8 deg | ff_hot |
-| closed-loop bandwidth | at least 40 kHz | 66.3 kHz | ss_cold |
-| test-mode ratio | 0.196 to 0.204 V/V | 0.1989 V/V | ss_cold, mismatch |
-| test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot |
-| supply current, ISINK and IBIAS included | at most 160 uA | 89.7 uA | tt |
-| residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt |
-| residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot |
-| output offset, CANCEL=7 with 7 uA | within 100 mV | -4.4 mV | ss_cold |
-| start-up after a 10 us supply ramp | at most 2 ms | 0.012 ms | ss_cold |
+| figure | limit | worst | where | array netlist |
+|---|---|---|---|---|
+| unit-to-reference ratio error | at most 3 % | 0.43 % | ss_cold, mismatch | extracted array |
+| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 143.5 pA | ff_hot | extracted array |
+| input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 174.1 pA | ff_hot | extracted array |
+| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -113.0 dBc | ff_hot | extracted array |
+| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.9 dBc | ss_cold | extracted array |
+| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.2 deg | ff_hot | extracted array |
+| TIA phase margin in test mode, tester on TPAD | at least 55 deg | 75.8 deg | ff_hot | extracted array |
+| closed-loop bandwidth | at least 40 kHz | 66.3 kHz | ss_cold | extracted array |
+| test-mode ratio | 0.196 to 0.204 V/V | 0.1988 V/V | ss_cold, mismatch | extracted array |
+| test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot | extracted array |
+| supply current, ISINK and IBIAS included | at most 160 uA | 89.7 uA | tt | extracted array |
+| residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | extracted array |
+| residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | extracted array |
+| output offset, CANCEL=7 with 7 uA | within 100 mV | -4.4 mV | ss_cold | extracted array |
+| output offset from an operating point | within 100 mV | -6.8 mV | ss_cold, mismatch | extracted array |
+| VDD - VG left to the host's ISINK source | at least 0.5 V | 0.570 V | ss_cold, mismatch | extracted array |
+| VCM span with transimpedance within 1 % | at least +/-50 mV | +/-280 mV | ff_hot | extracted array |
+| start-up after a 10 us supply ramp | at most 2 ms | 0.012 ms | ss_cold | extracted array |
 
-The main bench at tt shows OUT following the residual with the 7 uA of DC cancelled. The plot is made by `make plots` (tools/plot_main.py) from that schematic run.
+The main bench at tt shows OUT following the residual with the 7 uA of DC cancelled. The plot is made by `make plots` (tools/plot_main.py) from a run of the main bench at tt on the same netlists.
 
 ![main bench at tt](doc/plots/main_tt.png)
 
-The model rows, the controller's logic and flow rows, the drawn array and the planted faults are not built yet. They are listed in `signoff/pending`, which CI prints.
+`signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
+
+The model rows, the controller's logic and flow rows and two of the four planted faults are not built yet. They are listed in `signoff/pending`, which CI prints.
+
+### 1.1 Array layout
+
+cancel_array is drawn by `layout/cancel_array.py` (gdstk) from the kit's own nfet_01v8 and res_high_po_0p69 cells, which Magic's sky130 device generators write in batch. It is one row of 17 identical cells at an 11 um pitch, 186.4 um by 145.5 um (27,124 um2), with nine metal3 buses (vg, d0 to d6, vss) in a channel above the row. Each cell holds its transistor (W 20 um, L 8 um) above its eight resistor segments, inside its own guard ring. Every cell is placed by translation only. Magic extracts each segment with the generator's l of 104.9 um, the schematic's value.
+
+![cancel_array layout](doc/plots/cancel_array.png)
+
+The placement is given by the following table, left to right. Bit 0's single unit sits on the centre column, the other groups are mirrored about it, and a third dummy fills the free column beside the centre.
+
+| column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cell | dummy | ref | bit 2 | ref | bit 1 | ref | bit 2 | ref | bit 0 | dummy | bit 2 | ref | bit 1 | ref | bit 2 | ref | dummy |
+
+The units of bits 0, 1 and 2 share a centroid on column 8, and the reference leg's centroid lies 1/7 of a pitch away. `make centroid` takes a unit's sensitivities from one tt run of benches/gradient.sp (-0.189 % of current per mV of its own threshold, -0.910 % per % of its own Rss) and applies an assumed linear gradient of 0.1 mV and 0.1 % per pitch in both axes. The placement above leaves -0.016 % in every group, the same for all, so it is an error of every unit against ISINK/7 and none between the bits. A plain left-to-right order (reference leg, then units 0 to 6) leaves -0.93 % in bit 2, -0.60 % in bit 1 and -0.44 % in bit 0.
+
+### 1.2 Bench conditions
 
 The benches hold the IP to the conditions in the following table.
 
@@ -53,8 +75,11 @@ The benches hold the IP to the conditions in the following table.
 | OUT load | 2 pF sampling stage |
 | tester on TPAD | 100 pF in parallel with 10 MOhm to ground, assumed |
 | VCM | 0.80 V from the host reference through 50 Ohm |
-| ISINK, IBIAS | 7 uA and 2 uA drawn from VDD, with 0.1 V of compliance |
+| ISINK | 7 uA host current into the reference leg, with compliance down to VDD - 0.5 V and at most 0.7 pA/rtHz from 1 Hz to 20 kHz; the bench source holds its current down to 0.1 V, so row vref_headroom holds VDD - VG at 0.5 V or more |
+| IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance in the bench |
 | SEL, TSER, TSHUNT, TOUT | VDD-referred logic levels through 1 kOhm |
+
+The noise bench adds the host's 0.7 pA/rtHz to ISINK through a noiseless source and reports the IP's own figure without it (row noise) and with it (row noise_host).
 
 ## 2 Tools
 
@@ -64,7 +89,8 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
-| Python 3 with venv | the calla package, its tests and the gm/ID script; `make install` puts numpy and pytest in `build/venv` |
+| Magic, netgen, KLayout | the array's device cells, DRC, LVS and extraction, run by `signoff` |
+| Python 3 with venv | the calla package, its tests, the gm/ID script and the layout script; `make install` puts numpy, pytest and gdstk in `build/venv` |
 
 ## 3 Use
 
@@ -80,12 +106,16 @@ The other targets are listed below.
 | target | what it runs |
 |---|---|
 | `make corners CANCEL=7` | main, noise and loop benches at every corner |
-| `make noise CANCEL=7 CORNER=ff_hot` | integrated input noise and its split by source (units, reference leg, Rf, op-amp, switches), each thermal and flicker |
+| `make noise CANCEL=7 CORNER=ff_hot` | integrated input noise without and with the host's ISINK allowance, and its split by source (array, Rf, op-amp, switches, host ISINK), each thermal and flicker; the extracted array is one term, and `signoff sim signoff/calla_sink.toml noise --schematic` splits its units from its reference leg |
 | `make mc` | ratio and testmode benches with 30 fixed-seed mismatch samples at every corner |
 | `make testmode` | test-mode ratio at every corner, and the loop in test mode |
 | `make tables` | regenerates the gm/ID tables in `tables/gmid` |
 | `make plots` | reruns the main bench at tt and redraws `doc/plots/main_tt.png` (installs matplotlib) |
-| `make array`, `make model` | not built yet; each fails with a message |
+| `make array` | draws `build/gds/cancel_array.gds`, runs `signoff run signoff/cancel_array.toml` and redraws `doc/plots/cancel_array.png` |
+| `make centroid` | the gradient study of the array's placement |
+| `make crossings` | each block's shortest bench at the five crossings between the signed-off corners, recorded in the design review |
+| `make loopcheck` | the loop broken at OUT by one source, beside Tian's method, at tt |
+| `make model` | not built yet; fails with a message |
 
 ## 4 Layout of the repository
 
@@ -93,8 +123,10 @@ The other targets are listed below.
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the top cell `calla_sink.spice` |
 | `benches/` | plain ngspice decks, one per figure group, and the bench board `board.spice` |
-| `calla/` | noise integration, THD and the gain fit, used by the benches' post scripts |
-| `tests/` | known-answer tests of the calla package; `tests/cases/` holds inputs made here |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the array's drawing script and the Magic script for its device cells |
+| `review/` | the configuration of the crossings run |
+| `calla/` | noise integration, THD, the gain fit and the placement gradient study |
+| `tests/` | known-answer tests of the calla package and of the array's placement; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations of the front end and the drawn array, the locked limits and the pending list |
 | `tables/gmid/` | gm/ID tables generated by `tools/gmid.py` |
 | `doc/` | design review findings and design failures |
