@@ -14,7 +14,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds
 
 all: typ
 
@@ -49,8 +49,6 @@ mc: install
 testmode: install
 	$(SIM) testmode --corner $(CORNERS)
 	$(SIM) loop --corner $(CORNERS) --at cancel=0 --at testmode=1
-
-.PHONY: gds
 
 gds: install
 	$(PYTHON) layout/cancel_array.py
