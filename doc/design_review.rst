@@ -94,10 +94,10 @@ its row.
        input. Bandwidth comes from a closed-loop transimpedance run.
      - Rows ``phase_margin`` and ``bandwidth``. ``make loopcheck`` ran
        benches/loop_out.sp (one series source at OUT) beside the loop bench
-       at tt. The single source reads 93.3 deg at 1.55 MHz at CANCEL=0 and
-       93.3 deg at 1.54 MHz at CANCEL=7. Tian's method reads 77.0 deg at
-       1.90 MHz and 77.1 deg at 1.89 MHz. The single source reads 16 deg
-       high, as the finding predicts.
+       at tt, with the extracted array. The single source reads 93.3 deg at
+       1.55 MHz at CANCEL=0 and 93.3 deg at 1.54 MHz at CANCEL=7. Tian's
+       method reads 77.0 deg at 1.90 MHz and 77.1 deg at 1.88 MHz. The
+       single source reads 16 deg high, as the finding predicts.
    * - R8
      - The literal test ratio is -0.200 V/V and fails a positive window.
      - medium

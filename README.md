@@ -53,7 +53,7 @@ The model rows, the controller's logic and flow rows and two of the four planted
 
 ### 1.1 Array layout
 
-cancel_array is drawn by `layout/cancel_array.py` (gdstk) from the kit's own nfet_01v8 and res_high_po_0p69 cells, which Magic's sky130 device generators write in batch. It is one row of 17 identical cells at an 11 um pitch, 186.4 um by 145.5 um (27,124 um2), with nine metal3 buses (vg, d0 to d6, vss) in a channel above the row. Each cell holds its transistor (W 20 um, L 8 um) above its eight resistor segments, inside its own guard ring. Every cell is placed by translation only. Magic extracts each segment with the generator's l of 104.9 um, the schematic's value.
+cancel_array is drawn by `layout/cancel_array.py` (gdstk) from the kit's own nfet_01v8 and res_high_po_0p69 cells, which Magic's sky130 device generators write in batch. It is one row of 17 identical cells at an 11 um pitch, 186.4 um by 145.5 um (27,124 um2), with nine metal3 buses (vg, d0 to d6, vss) in a channel above the row. Each cell holds its transistor (W 20 um, L 8 um) above its eight resistor segments, and each of the two devices sits in its own substrate guard ring. Every cell is placed by translation only. Magic extracts each segment with the generator's l of 104.9 um, the schematic's value.
 
 ![cancel_array layout](doc/plots/cancel_array.png)
 
