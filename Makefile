@@ -13,8 +13,9 @@ PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SIM     := signoff sim $(CONFIG)
+COSIM   := build/cosim/calla_ctrl.vvp
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity
 
 all: typ
 
@@ -30,39 +31,60 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # ---------------------------------------------------------------- simulation
-typ: install
+typ: install gds
 	$(SIM) main --corner tt
 	$(SIM) loop --corner tt
 
-corners: install
+corners: install gds
 	$(SIM) main --corner $(CORNERS) --at cancel=$(CANCEL)
 	$(SIM) noise --corner $(CORNERS) --at cancel=$(CANCEL)
 	$(SIM) loop --corner $(CORNERS) --at cancel=$(CANCEL)
 
-noise: install
+noise: install gds
 	$(SIM) noise --corner $(CORNER) --at cancel=$(CANCEL)
 
-mc: install
+mc: install gds cosim
 	$(SIM) ratio --corner $(CORNERS) --samples $(SAMPLES)
 	$(SIM) testmode --corner $(CORNERS) --samples $(SAMPLES)
 
-testmode: install
+testmode: install gds cosim
 	$(SIM) testmode --corner $(CORNERS)
 	$(SIM) loop --corner $(CORNERS) --at cancel=0 --at testmode=1
 
 gds: install
 	$(PYTHON) layout/cancel_array.py
 
+# calla_ctrl for ngspice's d_cosim, used by the testmode and startup benches
+cosim: $(COSIM)
+
+$(COSIM): rtl/calla_ctrl.sv benches/calla_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s calla_ctrl_cosim -o $@ benches/calla_ctrl_cosim.sv rtl/calla_ctrl.sv
+
 array: gds
 	signoff run signoff/cancel_array.toml
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
 
-model:
-	@echo "make model: the Python model of gain, unit errors and noise is not built yet"; exit 1
+# the model bench at one corner, with its parameters and figures kept in build/model
+model: install gds
+	$(SIM) model --corner $(CORNER) --out build/model/sim
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m calla.model report build/model/sim/spec/model/$(CORNER) build/model --plot doc/plots/model_ppg.png
+
+# cancellation error of every code over the ratio bench's mismatch samples
+linearity: install gds
+	$(SIM) ratio -j 2 --corner $(CORNERS) --samples $(SAMPLES) --out build/model/linearity
+	$(PYTHON) -m calla.model linearity build/model/linearity/spec/ratio build/model/linearity.md
+
+logic:
+	bash tb/run.sh
+
+flow:
+	bash flow/run.sh
 
 # ---------------------------------------------------------------- checks
-test: install gds
+test: install gds cosim
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -73,10 +95,27 @@ test: install gds
 tables: install
 	$(PYTHON) tools/gmid.py tables/gmid
 
-plots: install
+# the datasheet's characteristics, from the last whole signoff run
+characteristics: install
+	$(PYTHON) tools/spec_table.py build/signoff/calla_sink/spec/values.csv $(CONFIG) doc/characteristics.rst
+
+# Each curve of the datasheet, redrawn from a run made here at tt, and the
+# model's record at ss_cold. The noise split needs device names, so that
+# run is on the schematic array.
+PLOTS := build/plots
+
+plots: install gds cosim
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(SIM) main --corner tt
-	$(PYTHON) tools/plot_main.py build/signoff/calla_sink.sim.main/spec/main/tt doc/plots/main_tt.png
+	$(SIM) main --corner tt --out $(PLOTS)/main
+	$(PYTHON) tools/plot_main.py $(PLOTS)/main/spec/main/tt doc/plots/main_tt.png
+	$(SIM) noise --corner tt --at cancel=0,7 --schematic --out $(PLOTS)/noise
+	$(PYTHON) tools/plot_noise.py $(PLOTS)/noise/spec/noise/tt_cancel_0.0 $(PLOTS)/noise/spec/noise/tt_cancel_7.0 doc/plots/noise_tt.png
+	$(SIM) loop --corner tt --at cancel=0,7 --at testmode=0 --out $(PLOTS)/loop
+	$(PYTHON) tools/plot_loop.py $(PLOTS)/loop/spec/loop/tt_cancel_0.0_testmode_0.0 $(PLOTS)/loop/spec/loop/tt_cancel_7.0_testmode_0.0 doc/plots/loop_tt.png
+	$(SIM) testmode --corner tt --samples 0 --out $(PLOTS)/testmode
+	$(PYTHON) tools/plot_testmode.py $(PLOTS)/testmode/spec/testmode/tt doc/plots/testmode_tt.png
+	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
+	$(MAKE) model CORNER=ss_cold
 
 clean:
 	rm -rf build spec
@@ -87,7 +126,7 @@ CROSS     := signoff sim -j 4 review/crossings.toml
 
 # Every bench runs even after a miss. Row main_gain_typ holds tt only, so
 # its figures at the crossings are printed as misses and judge nothing.
-crossings: install gds
+crossings: install gds cosim
 	-$(CROSS) ratio    --corner $(CROSSINGS) --out build/crossings/ratio
 	-$(CROSS) leak     --corner $(CROSSINGS) --out build/crossings/leak
 	-$(CROSS) testmode --corner $(CROSSINGS) --out build/crossings/testmode

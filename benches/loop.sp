@@ -40,6 +40,7 @@ let pm_deg = 180 + phase_cross
 echo "pm_deg = $&pm_deg"
 let crossover_khz = f_cross/1000
 echo "crossover_khz = $&crossover_khz"
+wrdata loop_gain.txt tloop
 
 * closed-loop transimpedance
 alter iprobe ac = 0
@@ -53,5 +54,6 @@ let bw_khz = f_bw/1000
 let zt_low_kohm = 10^(zt_low/20)/1000
 echo "bw_khz = $&bw_khz"
 echo "zt_low_kohm = $&zt_low_kohm"
+wrdata loop_zt.txt v(out)
 .endc
 .end

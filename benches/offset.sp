@@ -11,11 +11,17 @@ xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 +        tser tshunt tout vtest tpad  calla_sink
 
 .control
-save out vcm vdd isink
+save out vcm vdd isink ibias vvcm#branch
 op
 let offset_mv = (v(out) - v(vcm))*1000
 let vref_headroom_v = v(vdd) - v(isink)
 echo "offset_mv = $&offset_mv"
 echo "vref_headroom_v = $&vref_headroom_v"
+
+* what the host's IBIAS and VCM sources see
+let ibias_headroom_v = v(vdd) - v(ibias)
+let vcm_source_ua = -i(vvcm)*1e6
+echo "ibias_headroom_v = $&ibias_headroom_v"
+echo "vcm_source_ua = $&vcm_source_ua"
 .endc
 .end

@@ -37,5 +37,15 @@ let vref_headroom_v = v(vdd) - v(vg)
 echo "error_pct = $&error_pct"
 echo "vg_v = $&vg_v"
 echo "vref_headroom_v = $&vref_headroom_v"
+
+* each unit, for the model's linearity table
+let unit0_error_pct = 100 * (unit[0] / 1u - 1)
+let unit1_error_pct = 100 * (unit[1] / 1u - 1)
+let unit2_error_pct = 100 * (unit[2] / 1u - 1)
+let unit3_error_pct = 100 * (unit[3] / 1u - 1)
+let unit4_error_pct = 100 * (unit[4] / 1u - 1)
+let unit5_error_pct = 100 * (unit[5] / 1u - 1)
+let unit6_error_pct = 100 * (unit[6] / 1u - 1)
+print unit0_error_pct unit1_error_pct unit2_error_pct unit3_error_pct unit4_error_pct unit5_error_pct unit6_error_pct
 .endc
 .end

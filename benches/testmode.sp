@@ -1,28 +1,71 @@
-calla-sink test mode bench
+calla-sink production test sequence through calla_ctrl
 * ------------------------------------------------------------------
-* testmode.sp  tester ratio through Rinj, SEL = 000
+* testmode.sp  test mode entered and left through calla_ctrl
 * ------------------------------------------------------------------
-.param vdd=1.8 cancel=0 residual=0 testmode=1
-.include board.spice
+.param vdd=1.8 cancel=7 residual=0
+.include host.spice
+.include controller.spice
 .csparam out_rest = {out_rest}
 
+* ---------------------------------------------------------------- host timing
+* The light follows the code on and off with 1 us ramps, and is off
+* while test mode is in, as on a tester. The code register keeps 7
+* throughout, so SEL = 000 in test mode comes from calla_ctrl alone.
+.param t_reset = 2.2u
+.param t_enter = 50.2u
+.param t_leave = 180.2u
+.csparam half_vdd = {vdd/2}
+
 vsupply  vdd  0  {vdd}
-iph      vcm  in  dc {iph_dc}
+iph      vcm  in  pwl(0 0 5.5u 0 6.5u {iph_dc} {t_enter} {iph_dc} {t_enter+1u} 0
++                     {t_leave+2.3u} 0 {t_leave+3.3u} {iph_dc})
+vvtest   vtest_src  0  pwl(0 0.8 90u 0.8 91u 1.3 130u 1.3 131u 0.3 170u 0.3 171u 0.8)
+rvtest   vtest_src  vtest  50
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 +        tser tshunt tout vtest tpad  calla_sink
 
 .control
-op
-let rest_mv = (v(out) - out_rest)*1000
-echo "rest_mv = $&rest_mv"
+set filetype=ascii
+save out tpad vtest tser tshunt test_on xdut.xcore.xmux.tser_b xdut.xcore.xmux.tshunt_b
+tran 0.2u 230u
+write testmode.raw v(out) v(tpad) v(vtest) v(tser) v(tshunt)
 
-* tester at VCM - 0.5 V and VCM + 0.5 V
-dc vvtest 0.3 1.3 1.0
-let ratio_vv = -(v(tpad)[1] - v(tpad)[0])/(v(vtest)[1] - v(vtest)[0])
-let tpad_low_v = v(tpad)[0]
-let tpad_high_v = v(tpad)[1]
-echo "ratio_vv = $&ratio_vv"
-echo "tpad_low_v = $&tpad_low_v"
-echo "tpad_high_v = $&tpad_high_v"
+* tester read from 29 us to 39 us after each step
+meas tran normal_out   avg v(out)   from=40u  to=50u
+meas tran test_out     avg v(out)   from=80u  to=90u
+meas tran tpad_high    avg v(tpad)  from=120u to=130u
+meas tran vtest_high   avg v(vtest) from=120u to=130u
+meas tran tpad_low     avg v(tpad)  from=160u to=170u
+meas tran vtest_low    avg v(vtest) from=160u to=170u
+meas tran exit_out     avg v(out)   from=220u to=230u
+meas tran test_on_mid  avg v(test_on) from=60u to=170u
+
+* S1 and S3 conduct when either gate of their transmission gate is past mid-supply
+let s1_on = (v(tser) gt half_vdd) or (v(xdut.xcore.xmux.tser_b) lt half_vdd)
+let s3_on = (v(tshunt) gt half_vdd) or (v(xdut.xcore.xmux.tshunt_b) lt half_vdd)
+let both_on = s1_on and s3_on
+meas tran overlap_s integ both_on from=0 to=230u
+meas tran s1_closed_s integ s1_on from=0 to=230u
+
+let ratio_vv = -(tpad_high - tpad_low)/(vtest_high - vtest_low)
+let normal_rest_mv = (normal_out - out_rest)*1000
+let rest_mv = (test_out - 0.8)*1000
+let exit_rest_mv = (exit_out - out_rest)*1000
+let overlap_ns = overlap_s*1e9
+let s1_closed_us = s1_closed_s*1e6
+
+* no figure unless the controller closed the test path
+if test_on_mid lt half_vdd
+  echo "error: test_on stayed low, so calla_ctrl never entered test mode"
+else
+  echo "ratio_vv = $&ratio_vv"
+  echo "rest_mv = $&rest_mv"
+  echo "normal_rest_mv = $&normal_rest_mv"
+  echo "exit_rest_mv = $&exit_rest_mv"
+  echo "overlap_ns = $&overlap_ns"
+  echo "s1_closed_us = $&s1_closed_us"
+  echo "tpad_high_v = $&tpad_high"
+  echo "tpad_low_v = $&tpad_low"
+end
 .endc
 .end

@@ -15,8 +15,7 @@ reading of the plan and the specification, and R10 to R12 from the review
 of the first landed schematic. The covering runs are rows of
 ``signoff/calla_sink.toml`` unless the table says otherwise. Those rows
 simulate cancel_array as extracted from its layout and every other block as
-its schematic. A covering run that does not exist yet is named as such in
-its row.
+its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +49,9 @@ its row.
        the sink path.
      - Row ``noise``, and its split on the schematic array
        (``split_reference_pa`` of the noise bench run with
-       ``--schematic``, 91.5 pA at ff_hot). The model's reference-leg term
-       is not built yet.
+       ``--schematic``, 91.5 pA at ff_hot). The model's reference-leg term,
+       fitted from the array run with seven drains sensed, is 91.5 pA at
+       ff_hot (model bench).
    * - R3
      - Unit flicker noise was missing from the budget. Small units give
        98 to 219 pA.
@@ -84,9 +84,11 @@ its row.
        ratio reads near 0.
      - medium
      - SEL is 000 throughout test mode, forced by calla_ctrl.
-     - The testmode bench runs with SEL = 000 from its drivers. calla_ctrl
-       and its logic bench are not built yet, so entry from code 7 is not
-       covered.
+     - The logic bench checks that tser is never high while sel is not
+       000 (row logic_bench). The testmode bench enters test mode through
+       calla_ctrl in Icarus with the code register at 7 and the light off,
+       at every corner with 30 mismatch samples (row test_ratio, 0.1989 V/V
+       worst, ss_cold).
    * - R7
      - A single source at OUT misreads the phase margin.
      - medium
@@ -232,12 +234,18 @@ main_gain_typ holds tt alone and is not judged here.
      - 0.29
      - 0.11
      - 0.20
-   * - Test ratio, V/V (0.196 to 0.204)
-     - 0.1988 to 0.2002
+   * - Test ratio through calla_ctrl, V/V (0.196 to 0.204)
      - 0.1989 to 0.2003
      - 0.1990 to 0.2004
-     - 0.1987 to 0.2001
-     - 0.1990 to 0.2004
+     - 0.1991 to 0.2005
+     - 0.1989 to 0.2002
+     - 0.1991 to 0.2004
+   * - S1 and S3 conducting together, ns (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Phase margin, deg (55 min)
      - 79.1
      - 72.2
@@ -250,12 +258,12 @@ main_gain_typ holds tt alone and is not judged here.
      - 109.8
      - 113.4
      - 61.6
-   * - Start-up, ms (2)
-     - 0.011
-     - 0.004
-     - 0.005
-     - 0.006
-     - 0.009
+   * - Start-up with calla_ctrl reset, ms (2)
+     - 0.033
+     - 0.025
+     - 0.024
+     - 0.023
+     - 0.034
    * - Transimpedance, kOhm (160 to 240)
      - 229.1
      - 177.2
@@ -277,7 +285,11 @@ main_gain_typ holds tt alone and is not judged here.
 
 The closest approach is the transimpedance at ff_passive_high, 1.5 %
 inside its upper limit, where the res_high_po of Rf is at its high corner
-and hot. The VCM range is capped at 400 mV by the sweep.
+and hot. The VCM range is capped at 400 mV by the sweep. The test-ratio
+and start-up rows were run again once calla_ctrl drove the benches
+(testmode and startup through d_cosim), and the table holds those runs.
+Start-up now includes the reset release at 20 us and the code reaching SEL
+at 23.5 us, so it reads longer than the first runs with static pins.
 
 3 Checked and found sound
 -------------------------

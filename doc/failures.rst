@@ -59,3 +59,16 @@ Host ISINK allowance 4 % high
    tt instead of 98.6 pA. The allowance is now a noiseless B source that
    scales the resistor's noise by the run's ``temper``, 0.7 pA/rtHz at
    every corner, and the known-answer case checks it.
+
+Co-simulated controller never left time zero
+   The first testmode bench with calla_ctrl in d_cosim and Icarus showed
+   every controller output stuck at its initial value. The Icarus shim
+   steps Verilog time in the top module's unit, which is one second when no
+   ``timescale`` is given, so no whole tick ever passed. The wrapper
+   benches/calla_ctrl_cosim.sv now sets a 1 ns unit.
+
+Co-simulation time reversal
+   With a 1 ps precision, ngspice's rejected time steps went back a few
+   picoseconds behind Icarus, and the shim printed an error that voided the
+   run. A 1 ns precision keeps such a step inside one tick. The controller
+   has no delays of its own, so nothing is lost.

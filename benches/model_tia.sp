@@ -1,0 +1,28 @@
+calla-sink model TIA bench
+* ------------------------------------------------------------------
+* model_tia.sp  transimpedance and noise with the array off
+* ------------------------------------------------------------------
+* CANCEL=0 steers every unit to DUMP, so IN sees the TIA, Rf, the
+* switches and the photodiode alone.
+.param vdd=1.8 cancel=0 residual=0 testmode=0
+.include board.spice
+
+vsupply  vdd  0  {vdd}
+iph      vcm  in  dc {iph_dc} ac 1
+xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
++        tser tshunt tout vtest tpad  calla_sink
+
+.control
+set num_threads=1
+set filetype=ascii
+op
+
+ac dec 20 1 10meg
+let transimpedance = v(vcm) - v(out)
+write model_tia_ac.raw transimpedance
+
+noise v(out) iph dec 40 0.5 40k 1
+setplot noise1
+write model_tia_noise.raw
+.endc
+.end

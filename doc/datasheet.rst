@@ -1,0 +1,462 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst  calla-sink front end datasheet
+.. ------------------------------------------------------------------
+
+calla-sink photocurrent front end
+=================================
+
+1 Description
+-------------
+
+calla-sink is the photocurrent front end of a wrist-worn pulse-oximetry
+chip in SKY130. A photodiode drives the summing node IN of a
+resistive-feedback transimpedance amplifier (TIA) with Rf of 200 kOhm. A
+binary-weighted, source-degenerated current sink removes up to 7 uA of
+ambient and LED DC in 1 uA steps, so only the pulsatile residual of up to
+2 uA peak reaches Rf. OUT rests at VCM (0.80 V) and moves by -200 kOhm
+times the residual. The input noise from 1 Hz to 20 kHz is at most
+143.5 pA rms at full code. The IP runs from 1.71 V to 1.89 V over -20 C to
+70 C.
+
+Each of the seven 1 uA units is an nfet_01v8 of 160 um2 above a 400 kOhm
+res_high_po source resistor (Rss). Degeneration divides the unit's MOS
+flicker noise by (1 + gm*Rss)^2 while the thermal noise of Rss passes, so
+at full code the sink and not Rf sets the noise floor. The units share one
+gate line driven by a reference leg of seven identical cells, which the
+host's ISINK current feeds directly. The synthesised controller calla_ctrl
+registers the host's code, steers the units and sequences test mode.
+
+The IP contains the following blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - cancel_array
+     - seven degenerated unit cells and the seven-cell reference leg, drawn
+       common-centroid with three dummies
+   * - cancel_steer
+     - steers each unit's drain to IN or to DUMP (VDD), grouped 1/2/4 by
+       SEL[2:0], make-before-break between the two switches of a unit
+   * - tia_opamp
+     - two-stage Miller op-amp with a low-Vt PMOS input pair
+   * - tia_feedback
+     - Rf of four 50 kOhm res_high_po units, Cf of 10 pF in cap_mim_m3_1
+   * - bias_mirror
+     - cascode mirror from IBIAS for the op-amp, with a start-up path
+   * - test_mux
+     - T-switch (S1, S2, shunt S3) that injects VTEST through a 1 MOhm
+       res_high_po of the Rf unit, and the TOUT gate to TPAD
+   * - calla_ctrl
+     - code register and test-mode sequencer, sky130_fd_sc_hd standard
+       cells
+
+The block diagram is shown below.
+
+::
+
+   photodiode               tia_feedback (Rf 200 kOhm || Cf 10 pF)
+   30 pF || 1 GOhm     +-------------[ Rf || Cf ]--------------+
+   Iph --------------->| IN                                    |
+                       +--------------(-) tia_opamp -----------+---> OUT
+                       |        VCM --(+)      ^ pbias         |
+   VTEST --[Rinj]--[T]-+  test_mux             |     test_mux -+---> TPAD
+                       |                  bias_mirror <-- IBIAS
+                       +<-- cancel_steer <-- d0..d6 -- cancel_array
+                             ^ SEL[2:0]                  ^ VG
+                             |                           |
+   CLK, RST_N, CODE[2:0],    |                   ISINK (7 uA), reference leg
+   TEST_REQ --> calla_ctrl --+--> TSER, TSHUNT, TOUT
+                            +--> TEST_ON
+
+2 Pins and host requirements
+----------------------------
+
+The host provides the supply, the two bias currents, VCM and the logic
+inputs. The following table gives each pin with what the host must
+provide, as the benches apply it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Pin
+     - Dir.
+     - Function and host requirement
+   * - VDD, VSS
+     - supply
+     - 1.71 V to 1.89 V. The analog blocks and calla_ctrl share it.
+   * - VCM
+     - in
+     - 0.80 V reference from a source of 50 Ohm, as simulated. It returns
+       the photocurrent (7 uA at full code). The residual transimpedance
+       stays within 1 % of its 0.80 V value over at least +/-280 mV of VCM
+       (row vcm_range).
+   * - ISINK
+     - in
+     - 7 uA sourced from VDD into the reference leg. The pin sits at least
+       0.570 V below VDD at every corner with mismatch (row vref_headroom,
+       ss_cold), so the host's source must keep its current with 0.5 V
+       across it. ISINK reaches IN one to one at full code, so its noise
+       must stay at or below 0.7 pA/rtHz from 1 Hz to 20 kHz.
+   * - IBIAS
+     - in
+     - 2 uA sourced from VDD into the bias mirror. The pin sits at least
+       1.00 V below VDD (``ibias_headroom_v`` of the offset bench, ss_cold),
+       so the host's source must keep its current with 1.0 V across it. No
+       other value of IBIAS was simulated.
+   * - IN
+     - in
+     - photodiode cathode node, 30 pF in parallel with 1 GOhm to VCM in the
+       benches, with up to 7 uA of DC and 2 uA peak of residual.
+   * - OUT
+     - out
+     - VCM - 200 kOhm x residual, into a 2 pF sampling stage.
+   * - VTEST
+     - in
+     - tester source, VCM +/- 0.5 V through 50 Ohm, used in test mode only.
+   * - TPAD
+     - out
+     - test pad, OUT through the TOUT gate and 6.5 kOhm. The tester is taken
+       as 100 pF in parallel with 10 MOhm.
+   * - CLK
+     - in
+     - host clock, 1 MHz. The benches drive it with 5 ns edges through
+       1 kOhm and 0.2 pF of route.
+   * - RST_N
+     - in
+     - asynchronous reset, active low. It must be held low while VDD ramps
+       and may be released at any time after.
+   * - CODE[2:0]
+     - in
+     - cancellation code, synchronous to CLK and settled within 250 ns of
+       its rising edge.
+   * - TEST_REQ
+     - in
+     - test-mode request, synchronous to CLK and settled within 250 ns of
+       its rising edge.
+   * - TEST_ON
+     - out
+     - high while the test path is closed.
+
+The noise figures in this datasheet leave out excess (1/f) noise of
+res_high_po, because the kit models none, although Rss and Rf carry DC.
+ISINK's own noise is counted only where a row says so (row noise_host).
+
+3 Controller
+------------
+
+calla_ctrl is written in SystemVerilog (rtl/calla_ctrl.sv) and clocked by
+CLK. Its ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Port
+     - Dir.
+     - Meaning
+   * - clk
+     - in
+     - host clock, 1 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released through a two-flop
+       synchroniser
+   * - code[2:0]
+     - in
+     - cancellation code, registered
+   * - test_req
+     - in
+     - request for test mode
+   * - sel[2:0]
+     - out
+     - unit-group selects to cancel_steer (bit 0 one unit, bit 1 two, bit 2
+       four)
+   * - tser, tshunt, tout
+     - out
+     - test_mux gates: series switches S1 and S2, shunt S3 to VCM, and the
+       pad switch
+   * - test_on
+     - out
+     - test path closed
+
+Reset asserts at once and sets sel = 000 (every unit to DUMP), tser =
+tout = test_on = 0 and tshunt = 1. It releases on the second clock edge
+after RST_N rises. The code register loads on the next edge and sel
+follows it one edge later, so a new code reaches SEL two edges after it is
+presented. Every output is a flop, so no output glitches.
+
+A test_req seen high on an edge starts entry, and the sequence in the
+table below follows, one step for each edge. The rows hold the outputs
+after each edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 12 40
+
+   * - State
+     - sel
+     - tshunt
+     - tser, tout, test_on
+     - Next edge
+   * - normal
+     - code register
+     - 1
+     - 0
+     - entry if test_req is high
+   * - entry
+     - 000
+     - 0
+     - 0
+     - test, whatever test_req is
+   * - test
+     - 000
+     - 0
+     - 1
+     - exit (series) if test_req is low
+   * - exit (series)
+     - 000
+     - 0
+     - 0
+     - exit (shunt)
+   * - exit (shunt)
+     - 000
+     - 1
+     - 0
+     - normal
+
+The shunt therefore opens one cycle before the series gates close, and
+the series gates open one cycle before the shunt closes, so S1 and S3
+never conduct together and VTEST is never tied to VCM. tser is never high
+while sel is not 000, so IN carries no cancellation current in test mode
+(design review R6). A request dropped during entry completes the entry and
+then leaves. A request raised during the exit waits until normal mode,
+where sel holds the code for at least one cycle. The timing diagram is
+shown below, with the rising edges of CLK numbered.
+
+::
+
+   CLK        _|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|
+   TEST_REQ   _______/---------------\____________________
+   SEL        === 7 ===X======= 000 ===========X== 7 =====
+   TSHUNT     ---------\___________________/--------------
+   TSER, TOUT _____________/-----------\__________________
+   TEST_ON    _____________/-----------\__________________
+   edge        0   1   2   3   4   5   6   7   8   9   10
+
+calla_ctrl went through the kit's stock OpenROAD flow on sky130hd
+(``make flow``, flow/run.sh) with the 1 MHz clock, input and output delays
+of a quarter period and a 5 % derate on both edges. It holds 30 cells
+(15 flops, 479 um2 of cells) on an 80 um by 80 um die. The routed design
+has no route violation, a worst setup slack of 747.3 ns at
+ss_100C_1v60 and a worst hold slack of 0.207 ns at ff_n40C_1v95, each
+corner timed alone with the flow's extracted parasitics.
+
+The logic bench (tb/calla_ctrl_tb.sv, ``make logic``) checks every output
+on every cycle against a reference model of the sequence, with directed
+cases for each transition and 4000 cycles of seeded random code and
+test_req. It reports no failure. Its reset test asserts RST_N 16 times,
+once at time zero with every input unknown, and finds no output bit
+unknown one clock later.
+
+4 Electrical characteristics
+----------------------------
+
+The table below is generated by tools/spec_table.py (``make
+characteristics``) from the values of ``signoff run
+signoff/calla_sink.toml``, which ended SIGNOFF PASS. Each row is a row of
+that configuration, whose ``about`` field gives its conditions. Minimum and
+maximum are taken over the corners tt, ss_cold and ff_hot, over the
+conditions that the row names, and over 30 fixed-seed mismatch samples
+where the row has them. The typical value is the tt value nearest the
+limit, or the median of the tt samples for a row run only with mismatch.
+Every SPICE row simulates cancel_array as extracted from its layout
+(capacitance only) and every other block as its schematic netlist, with
+junction areas and estimated wire loads. In the testmode and startup rows,
+calla_ctrl runs as RTL in Icarus inside ngspice, behind kit buffers.
+
+.. include:: characteristics.rst
+
+The drawn array also has its own sign-off, ``signoff run
+signoff/cancel_array.toml``, which ended SIGNOFF PASS with no DRC error,
+an LVS match of 153 devices and 9 ports, and a worst ratio error of
+0.434 % at ss_cold on the extracted netlist.
+
+The noise figures come from ``.noise``. In normal mode the controller's
+outputs are static and only CLK toggles. ngspice has no periodic noise
+analysis, so any noise that CLK couples into IN is not in these figures.
+
+5 Typical curves
+----------------
+
+Every curve below is redrawn by ``make plots`` from a run made at tt at
+the time.
+
+The input noise density and its split by source at CANCEL=0 and 7 are
+shown below. The split needs device names, which extraction loses, so this
+run is on the schematic array (the tt figure is 126.5 pA on both
+netlists). At full code the units and the reference leg carry equal
+shares, as R1 and R2 of the design review expect.
+
+.. image:: plots/noise_tt.png
+
+The TIA loop gain and phase at CANCEL=0 and 7 are shown below, by Tian's
+two injections at the op-amp's inverting input, with the extracted array.
+
+.. image:: plots/loop_tt.png
+
+The main transient with 7 uA of DC cancelled at CANCEL=7 and a 1 kHz
+residual of 2 uA peak is shown below, with the extracted array.
+
+.. image:: plots/main_tt.png
+
+6 Test mode
+-----------
+
+In test mode the tester drives VTEST to VCM + 0.5 V and VCM - 0.5 V. The
+current through the 1 MOhm injection resistor flows into IN, and the TIA
+output reaches TPAD. The tester reads -dV(TPAD)/dV(VTEST), which is
+Rf/Rinj = 0.2 V/V. Rinj is made of twenty units of the res_high_po cell
+that Rf uses, so the ratio tracks process and temperature.
+
+The testmode bench runs the production sequence through calla_ctrl. It
+starts in normal mode at CANCEL=7 with 7 uA of light, then switches the
+light off and asserts TEST_REQ, steps VTEST, leaves test mode and turns
+the light back on. The code register holds 7 throughout, so SEL = 000 in
+test mode comes from calla_ctrl alone. The sequence at tt is shown below.
+
+.. image:: plots/testmode_tt.png
+
+The ratio lies from 0.1989 V/V to 0.2005 V/V over every corner and 30
+mismatch samples (row test_ratio). S1 and S3 never conduct together (row
+testmode_overlap). OUT returns to within 4.8 mV of VCM 40 us after exit
+(row testmode_exit_rest).
+
+7 Model
+-------
+
+The Python model (calla/model.py) holds the residual transimpedance with
+its gain error and single pole, the seven unit currents against the
+reference, and the input noise density as a sum of terms. Unit noise
+scales with the number of enabled units n, the reference leg's gate-line
+noise with n^2, and Rf, op-amp, board and leakage terms not at all. Each
+term is a white floor with a fitted flicker corner and slope. The op-amp's
+input noise is seen through 1/Rf and a fitted input capacitance.
+
+The model bench (``make model CORNER=...``) takes the parameters at each
+corner from block runs made there: the array with its drains held at VCM
+and one or seven drains sensed, the TIA with the array off, and the
+leakage bench. It then compares the model with one whole-circuit
+``.noise`` run at CANCEL=7. The figures of ``signoff run`` are given in
+the following table. The array is extracted in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transimpedance (kOhm)
+     - Pole (kHz)
+     - Model noise (pA)
+     - Transistor noise (pA)
+     - Error (dB)
+     - Dynamic range (dB)
+   * - tt
+     - 199.70
+     - 82.1
+     - 126.50
+     - 126.54
+     - 0.002
+     - 80.98
+   * - ss_cold
+     - 219.07
+     - 66.3
+     - 111.48
+     - 111.48
+     - 0.0003
+     - 82.08
+   * - ff_hot
+     - 177.12
+     - 105.7
+     - 143.49
+     - 143.54
+     - 0.003
+     - 79.89
+
+The dynamic range is the rms of a 2 uA peak sine over the input noise
+measured on long PPG records. Each record is 64 s at 65,536 Hz with
+cardiac pulses and their harmonics, respiratory modulation, and ambient
+and LED DC that the chosen code cancels. Its noise is synthesised from the
+model's densities with a fixed seed. The worst record is the one at code 7
+(6.9 uA of DC), shown below at ss_cold.
+
+.. image:: plots/model_ppg.png
+
+A planted fault draws one Rf unit 10 % short (tests/faults/rf_unit_short.patch).
+On a patched copy at tt, the model's transimpedance falls from 199.70 kOhm
+to 194.76 kOhm and its gain error moves from -0.152 % to -2.622 %, while
+its noise moves from 126.50 pA to 126.88 pA. Row main_gain_typ catches the
+fault at 194.79 kOhm.
+
+The model also gives the full-linearity record, which is too long for the
+transistors. ``make linearity`` runs the ratio bench with 30 mismatch
+samples at each corner (90 runs, array extracted) and sums each code's
+unit errors. The worst error of each code, all at ss_cold, is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Worst error (nA)
+     - Of the code's current (%)
+   * - 1
+     - -4.2
+     - -0.42
+   * - 2
+     - -7.8
+     - -0.39
+   * - 3
+     - -10.4
+     - -0.35
+   * - 4
+     - -12.6
+     - -0.32
+   * - 5
+     - -14.7
+     - -0.29
+   * - 6
+     - -18.6
+     - -0.31
+   * - 7
+     - -21.2
+     - -0.30
+
+8 Layout
+--------
+
+cancel_array is drawn by layout/cancel_array.py (gdstk) from the kit's own
+nfet_01v8 and res_high_po_0p69 cells. It is one row of 17 cells at an
+11 um pitch, 186.4 um by 145.5 um, with the units of each bit mirrored
+about the centre column and dummies at both ends. The other analog blocks
+are not drawn, and calla_ctrl's routed layout is the flow's own.
+
+.. image:: plots/cancel_array.png
+
+9 Open items
+------------
+
+Every binding row, both stretch rows and the three planted faults of
+signoff/calla_sink.toml are met in ``signoff run``, and signoff/pending
+lists nothing open. The points below were not checked.
+
+* The analog blocks other than cancel_array are not drawn, so their
+  figures rest on estimated wire loads.
+* IBIAS was simulated at 2 uA only, and its noise was not varied.
+* ngspice's ``.noise`` holds no shot noise of switch leakage. The model's
+  leakage term (0.035 pA at tt) is the only account of it.
+* A Magic DRC of calla_ctrl's GDS, run once outside the flow, reported 24
+  licon.8a errors. Standard cells checked alone report errors of the same
+  rule. The flow's own KLayout DRC reports none, and no row judges them.

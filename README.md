@@ -18,6 +18,8 @@ At full code the sink sets the noise floor. Each unit is an nfet_01v8 of 160 um2
  ISINK (7 uA) --------------------------------> cancel_array, 7-cell reference leg
 ```
 
+The datasheet, with the host's pin requirements, the controller's timing, the electrical characteristics over corners and mismatch, the typical curves and the model, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## 1 Results
 
 The figures below come from `signoff run signoff/calla_sink.toml`, in which cancel_array is simulated as extracted from its layout (capacitance only) and every other block as its schematic netlist (transistors, junction areas and estimated wire loads). Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
@@ -32,7 +34,6 @@ The figures below come from `signoff run signoff/calla_sink.toml`, in which canc
 | TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.2 deg | ff_hot | extracted array |
 | TIA phase margin in test mode, tester on TPAD | at least 55 deg | 75.8 deg | ff_hot | extracted array |
 | closed-loop bandwidth | at least 40 kHz | 66.3 kHz | ss_cold | extracted array |
-| test-mode ratio | 0.196 to 0.204 V/V | 0.1988 V/V | ss_cold, mismatch | extracted array |
 | test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot | extracted array |
 | supply current, ISINK and IBIAS included | at most 160 uA | 89.7 uA | tt | extracted array |
 | residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | extracted array |
@@ -41,7 +42,13 @@ The figures below come from `signoff run signoff/calla_sink.toml`, in which canc
 | output offset from an operating point | within 100 mV | -6.8 mV | ss_cold, mismatch | extracted array |
 | VDD - VG left to the host's ISINK source | at least 0.5 V | 0.570 V | ss_cold, mismatch | extracted array |
 | VCM span with transimpedance within 1 % | at least +/-50 mV | +/-280 mV | ff_hot | extracted array |
-| start-up after a 10 us supply ramp | at most 2 ms | 0.012 ms | ss_cold | extracted array |
+| start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.032 ms | ss_cold | extracted array |
+| test-mode ratio, entered through calla_ctrl from code 7 | 0.196 to 0.204 V/V | 0.1989 V/V | ss_cold, mismatch | extracted array |
+| time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | extracted array |
+| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.003 dB | ff_hot | model, extracted array |
+| model dynamic range on a PPG record (stretch) | at least 78 dB | 79.9 dB | ff_hot | model, extracted array |
+| calla_ctrl logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL |
+| calla_ctrl route violations, and setup and hold slack with a 5 % derate | no violation, no negative slack | 0 violations, 747.3 ns setup, 0.207 ns hold | slow and fast Liberty | routed |
 
 The main bench at tt shows OUT following the residual with the 7 uA of DC cancelled. The plot is made by `make plots` (tools/plot_main.py) from a run of the main bench at tt on the same netlists.
 
@@ -49,7 +56,7 @@ The main bench at tt shows OUT following the residual with the 7 uA of DC cancel
 
 `signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
 
-The model rows, the controller's logic and flow rows and two of the four planted faults are not built yet. They are listed in `signoff/pending`, which CI prints.
+`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. Its three planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), one Rf unit drawn 10 % short (row main_gain_typ, 194.8 kOhm) and a controller that closes the series gate on the edge that opens the shunt (row logic_bench). `signoff/pending`, which CI prints, lists nothing open.
 
 ### 1.1 Array layout
 
@@ -77,7 +84,8 @@ The benches hold the IP to the conditions in the following table.
 | VCM | 0.80 V from the host reference through 50 Ohm |
 | ISINK | 7 uA host current into the reference leg, with compliance down to VDD - 0.5 V and at most 0.7 pA/rtHz from 1 Hz to 20 kHz; the bench source holds its current down to 0.1 V, so row vref_headroom holds VDD - VG at 0.5 V or more |
 | IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance in the bench |
-| SEL, TSER, TSHUNT, TOUT | VDD-referred logic levels through 1 kOhm |
+| SEL, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode and startup benches; VDD-referred logic levels through 1 kOhm in the others |
+| CLK, RST_N, CODE, TEST_REQ | host levels with 5 ns edges through 1 kOhm and 0.2 pF into kit input buffers; CLK at 1 MHz |
 
 The noise bench adds the host's 0.7 pA/rtHz to ISINK through a noiseless source and reports the IP's own figure without it (row noise) and with it (row noise_host).
 
@@ -90,6 +98,8 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
 | Magic, netgen, KLayout | the array's device cells, DRC, LVS and extraction, run by `signoff` |
+| Icarus Verilog 13, with ngspice's `ivlng.so` | the controller's logic bench, and calla_ctrl inside ngspice through `d_cosim` |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys, OpenSTA | calla_ctrl through the stock flow on sky130hd, and its slack at each corner |
 | Python 3 with venv | the calla package, its tests, the gm/ID script and the layout script; `make install` puts numpy, pytest and gdstk in `build/venv` |
 
 ## 3 Use
@@ -108,25 +118,32 @@ The other targets are listed below.
 | `make corners CANCEL=7` | main, noise and loop benches at every corner |
 | `make noise CANCEL=7 CORNER=ff_hot` | integrated input noise without and with the host's ISINK allowance, and its split by source (array, Rf, op-amp, switches, host ISINK), each thermal and flicker; the extracted array is one term, and `signoff sim signoff/calla_sink.toml noise --schematic` splits its units from its reference leg |
 | `make mc` | ratio and testmode benches with 30 fixed-seed mismatch samples at every corner |
-| `make testmode` | test-mode ratio at every corner, and the loop in test mode |
+| `make testmode` | the production test sequence through calla_ctrl at every corner, and the loop in test mode |
 | `make tables` | regenerates the gm/ID tables in `tables/gmid` |
-| `make plots` | reruns the main bench at tt and redraws `doc/plots/main_tt.png` (installs matplotlib) |
+| `make plots` | reruns the main, noise, loop and testmode benches and the model and redraws the datasheet's curves in `doc/plots/` (installs matplotlib) |
+| `make characteristics` | writes the datasheet's table `doc/characteristics.rst` from the last `signoff run signoff/calla_sink.toml` |
 | `make array` | draws `build/gds/cancel_array.gds`, runs `signoff run signoff/cancel_array.toml` and redraws `doc/plots/cancel_array.png` |
 | `make centroid` | the gradient study of the array's placement |
 | `make crossings` | each block's shortest bench at the five crossings between the signed-off corners, recorded in the design review |
 | `make loopcheck` | the loop broken at OUT by one source, beside Tian's method, at tt |
-| `make model` | not built yet; fails with a message |
+| `make model CORNER=ss_cold` | fits the model at that corner from block runs, prints its parameters and figures, keeps them in `build/model/` and draws a PPG record into `doc/plots/model_ppg.png` |
+| `make linearity` | the cancellation error of every code over 30 mismatch samples at every corner, from the model, into `build/model/linearity.md` |
+| `make logic` | the controller's self-checking bench and reset test in Icarus |
+| `make flow` | calla_ctrl through the stock OpenROAD flow into `build/flow`, with its route violations and slack |
 
 ## 4 Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the top cell `calla_sink.spice` |
-| `benches/` | plain ngspice decks, one per figure group, and the bench board `board.spice` |
+| `benches/` | plain ngspice decks, one per figure group, the host `host.spice`, the bench board `board.spice` with static logic pins, and `controller.spice`, which places calla_ctrl in Icarus behind kit buffers |
+| `rtl/`, `tb/` | the controller in SystemVerilog and its self-checking Icarus bench |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for calla_ctrl |
 | `layout/` | the array's drawing script and the Magic script for its device cells |
 | `review/` | the configuration of the crossings run |
-| `calla/` | noise integration, THD, the gain fit and the placement gradient study |
-| `tests/` | known-answer tests of the calla package and of the array's placement; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
+| `calla/` | noise integration, THD, the gain fit, the placement gradient study and the model |
+| `tools/` | the gm/ID script, the plot scripts and the generator of the datasheet's table |
+| `tests/` | known-answer tests of the calla package, the model, the datasheet's table and the array's placement; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the front end and the drawn array, the locked limits and the pending list |
 | `tables/gmid/` | gm/ID tables generated by `tools/gmid.py` |
-| `doc/` | design review findings and design failures |
+| `doc/` | the datasheet with its generated table and plots, design review findings and design failures |
