@@ -249,8 +249,8 @@ shown below, with the rising edges of CLK numbered.
 
 calla_ctrl went through the kit's stock OpenROAD flow on sky130hd
 (``make flow``, flow/run.sh) with the 1 MHz clock, input and output delays
-of a quarter period and a 5 % derate on both edges. It holds 30 cells
-(15 flops, 479 um2 of cells) on an 80 um by 80 um die. The routed design
+of a quarter period and a 5 % derate on both edges. Synthesis gives 30 cells
+(15 flops, 479 um2 of cells), placed on an 80 um by 80 um die. The routed design
 has no route violation, a worst setup slack of 747.3 ns at
 ss_100C_1v60 and a worst hold slack of 0.207 ns at ff_n40C_1v95, each
 corner timed alone with the flow's extracted parasitics.
