@@ -14,9 +14,9 @@ resistive-feedback transimpedance amplifier (TIA) with Rf of 200 kOhm. A
 binary-weighted, source-degenerated current sink removes up to 7 uA of
 ambient and LED DC in 1 uA steps, so only the pulsatile residual of up to
 2 uA peak reaches Rf. OUT rests at VCM (0.80 V) and moves by -200 kOhm
-times the residual. The input noise from 1 Hz to 20 kHz is at most
-143.5 pA rms at full code. The IP runs from 1.71 V to 1.89 V over -20 C to
-70 C.
+times the residual. The input noise from 1 Hz to 20 kHz at full code is
+at most 143.5 pA rms over the corners (row noise, ff_hot, extracted
+array). The IP runs from 1.71 V to 1.89 V over -20 C to 70 C.
 
 Each of the seven 1 uA units is an nfet_01v8 of 160 um2 above a 400 kOhm
 res_high_po source resistor (Rss). Degeneration divides the unit's MOS
@@ -93,24 +93,25 @@ provide, as the benches apply it.
      - 0.80 V reference from a source of 50 Ohm, as simulated. It returns
        the photocurrent (7 uA at full code). The residual transimpedance
        stays within 1 % of its 0.80 V value over at least +/-280 mV of VCM
-       (row vcm_range).
+       (row vcm_range, ff_hot, extracted array).
    * - ISINK
      - in
      - 7 uA sourced from VDD into the reference leg. The pin sits at least
        0.570 V below VDD at every corner with mismatch (row vref_headroom,
-       ss_cold), so the host's source must keep its current with 0.5 V
+       ss_cold, extracted array), so the host's source must keep its current with 0.5 V
        across it. ISINK reaches IN one to one at full code, so its noise
        must stay at or below 0.7 pA/rtHz from 1 Hz to 20 kHz.
    * - IBIAS
      - in
      - 2 uA sourced from VDD into the bias mirror. The pin sits at least
-       1.00 V below VDD (``ibias_headroom_v`` of the offset bench, ss_cold),
-       so the host's source must keep its current with 1.0 V across it. No
+       1.00 V below VDD (``ibias_headroom_v`` of the offset bench run at
+       each corner with ``signoff sim``, ss_cold, extracted array), so the host's source must keep its current with 1.0 V across it. No
        other value of IBIAS was simulated.
    * - IN
      - in
-     - photodiode cathode node, 30 pF in parallel with 1 GOhm to VCM in the
-       benches, with up to 7 uA of DC and 2 uA peak of residual.
+     - summing node, into which the photocurrent flows. The benches place
+       30 pF in parallel with 1 GOhm to VCM, with up to 7 uA of DC and
+       2 uA peak of residual.
    * - OUT
      - out
      - VCM - 200 kOhm x residual, into a 2 pF sampling stage.
@@ -292,14 +293,14 @@ analysis, so any noise that CLK couples into IN is not in these figures.
 5 Typical curves
 ----------------
 
-Every curve below is redrawn by ``make plots`` from a run made at tt at
-the time.
+Every curve in this datasheet is redrawn by ``make plots`` from a run
+made at the time, at tt except for the model's record at ss_cold.
 
 The input noise density and its split by source at CANCEL=0 and 7 are
 shown below. The split needs device names, which extraction loses, so this
 run is on the schematic array (the tt figure is 126.5 pA on both
 netlists). At full code the units and the reference leg carry equal
-shares, as R1 and R2 of the design review expect.
+shares, as findings R1 and R2 of the design review expect.
 
 .. image:: plots/noise_tt.png
 
@@ -330,10 +331,11 @@ test mode comes from calla_ctrl alone. The sequence at tt is shown below.
 
 .. image:: plots/testmode_tt.png
 
-The ratio lies from 0.1989 V/V to 0.2005 V/V over every corner and 30
-mismatch samples (row test_ratio). S1 and S3 never conduct together (row
-testmode_overlap). OUT returns to within 4.8 mV of VCM 40 us after exit
-(row testmode_exit_rest).
+In ``signoff run``, with the extracted array, the ratio lies from
+0.1989 V/V to 0.2005 V/V over every corner and 30 mismatch samples (row
+test_ratio). S1 and S3 never conduct together (row testmode_overlap). OUT
+returns to within 4.8 mV of VCM 40 us after exit (row
+testmode_exit_rest).
 
 7 Model
 -------
@@ -395,10 +397,11 @@ model's densities with a fixed seed. The worst record is the one at code 7
 .. image:: plots/model_ppg.png
 
 A planted fault draws one Rf unit 10 % short (tests/faults/rf_unit_short.patch).
-On a patched copy at tt, the model's transimpedance falls from 199.70 kOhm
+In the model bench run at tt on a patched copy (``signoff sim``, extracted
+array), the model's transimpedance falls from 199.70 kOhm
 to 194.76 kOhm and its gain error moves from -0.152 % to -2.622 %, while
-its noise moves from 126.50 pA to 126.88 pA. Row main_gain_typ catches the
-fault at 194.79 kOhm.
+its noise moves from 126.50 pA to 126.88 pA. In ``signoff run``, row
+main_gain_typ catches the fault at 194.79 kOhm.
 
 The model also gives the full-linearity record, which is too long for the
 transistors. ``make linearity`` runs the ratio bench with 30 mismatch

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from calla import noise, rawfile  # noqa: E402
+from calla import model, noise, rawfile  # noqa: E402
 
 COLOURS = {"units": "tab:blue", "reference": "tab:orange", "rf": "tab:green", "opamp": "tab:red",
            "switches": "tab:purple", "photodiode": "tab:brown", "isink_host": "tab:pink"}
@@ -21,12 +21,7 @@ COLOURS = {"units": "tab:blue", "reference": "tab:orange", "rf": "tab:green", "o
 
 def densities(rundir):
     plot = rawfile.read(Path(rundir) / "noise_density.raw")
-    frequency = np.real(plot["frequency"])
-    gain = np.real(plot["onoise_spectrum"]) / np.real(plot["inoise_spectrum"])
-    groups = {}
-    for device, (density, _) in noise.device_vectors(plot).items():
-        label = noise.source_of(device)
-        groups[label] = groups.get(label, 0.0) + (density / gain) ** 2
+    frequency, groups = model.source_power(plot)
     if "isink_host" not in groups:
         raise SystemExit(f"{rundir}: no host ISINK allowance in the noise plot")
     total = np.real(plot["inoise_spectrum"]) ** 2
