@@ -14,8 +14,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SIM     := signoff sim $(CONFIG)
 COSIM   := build/cosim/calla_ctrl.vvp
+COSIM_SEARCH := build/cosim/calla_ctrl_spacing2.vvp
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr
 
 all: typ
 
@@ -51,15 +52,32 @@ testmode: install gds cosim
 	$(SIM) testmode --corner $(CORNERS)
 	$(SIM) loop --corner $(CORNERS) --at cancel=0 --at testmode=1
 
+# the cancellation search through calla_ctrl: steady light in fast mode,
+# then a pulsing light in beat mode and in fast mode
+SEARCH_LIGHT := 0,0.65,2.0,3.35,4.2,5.62,6.0,6.4,7.5,9.0
+
+search: install gds cosim
+	$(SIM) search --corner $(CORNERS) --samples 0 --at light=$(SEARCH_LIGHT) --at tone=0 --at beat=0 --out build/search/steady
+	$(SIM) search --corner $(CORNERS) --samples 0 --at light=4.9 --at tone=2 --at beat=0,1 --out build/search/pulse
+
+psrr: install gds
+	$(SIM) psrr --corner $(CORNERS) --at cancel=0,7
+
 gds: install
 	$(PYTHON) layout/cancel_array.py
 
-# calla_ctrl for ngspice's d_cosim, used by the testmode and startup benches
-cosim: $(COSIM)
+# calla_ctrl for ngspice's d_cosim: as built for the testmode and startup
+# benches, and with the beat-mode spacing cut to 2 cycles for the search
+# bench
+cosim: $(COSIM) $(COSIM_SEARCH)
 
 $(COSIM): rtl/calla_ctrl.sv benches/calla_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s calla_ctrl_cosim -o $@ benches/calla_ctrl_cosim.sv rtl/calla_ctrl.sv
+
+$(COSIM_SEARCH): rtl/calla_ctrl.sv benches/calla_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s calla_ctrl_cosim -P calla_ctrl_cosim.SPACING=2 -o $@ benches/calla_ctrl_cosim.sv rtl/calla_ctrl.sv
 
 array: gds
 	signoff run signoff/cancel_array.toml
@@ -114,6 +132,8 @@ plots: install gds cosim
 	$(PYTHON) tools/plot_loop.py $(PLOTS)/loop/spec/loop/tt_cancel_0.0_testmode_0.0 $(PLOTS)/loop/spec/loop/tt_cancel_7.0_testmode_0.0 doc/plots/loop_tt.png
 	$(SIM) testmode --corner tt --samples 0 --out $(PLOTS)/testmode
 	$(PYTHON) tools/plot_testmode.py $(PLOTS)/testmode/spec/testmode/tt doc/plots/testmode_tt.png
+	$(SIM) search --corner tt --samples 0 --at light=4.2 --at tone=0 --at beat=0 --out $(PLOTS)/search
+	$(PYTHON) tools/plot_search.py $(PLOTS)/search/spec/search/tt_beat_0.0_light_4.2_tone_0.0 doc/plots/search_tt.png
 	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
 	$(MAKE) model CORNER=ss_cold
 

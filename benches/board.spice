@@ -22,6 +22,11 @@ rtser    tser_drv   tser    1k
 rtshunt  tshunt_drv tshunt  1k
 rtout    tout_drv   tout    1k
 
+* search idle: half unit dumped, strobe low, comparator read by an input buffer
+rhalf    half       vss     1k
+rstrobe  strobe     vss     1k
+xrx_cmp  cmp  vss vss vdd vdd  cmp_rx  sky130_fd_sc_hd__buf_1
+
 * ---------------------------------------------------------------- tester source
 vvtest   vtest_src  0    0.8
 rvtest   vtest_src  vtest  50

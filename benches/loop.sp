@@ -9,7 +9,7 @@ calla-sink loop bench
 vsupply  vdd  0  {vdd}
 iph      vcm  in  dc {iph_dc} ac 0
 xdut     vdd vss vcm isink ibias in inn out sel0 sel1 sel2
-+        tser tshunt tout vtest tpad  calla_core
++        tser tshunt tout vtest tpad half strobe cmp  calla_core
 
 * loop broken at the op-amp's inverting input
 vprobe   inn  in   dc 0 ac 0

@@ -14,13 +14,15 @@ iph      vcm  in  dc {iph_dc} ac 0
 
 * ---------------------------------------------------------------- core
 xarray   isink d0 d1 d2 d3 d4 d5 d6 vss             cancel_array
-xsteer   d0 d1 d2 d3 d4 d5 d6 in vdd sel0 sel1 sel2
-+        vdd vss                                    cancel_steer
+xhalf    isink d7 vss                               half_unit
+xsteer   d0 d1 d2 d3 d4 d5 d6 d7 in vdd sel0 sel1 sel2 half
++        isink vdd vss                              cancel_steer
 xbias    ibias pbias ncas vdd vss                   bias_mirror
 xamp     vcm in amp_out pbias vdd vss               tia_opamp
 xfb      in out vss                                 tia_feedback
 xmux     vtest in out tpad vcm tser tshunt tout
 +        vdd vss                                    test_mux
+xcmp     out vcm strobe cmp vdd vss                 search_cmp
 cw_in     in     vss  80f
 cw_out    out    vss  60f
 cw_isink  isink  vss  40f
@@ -33,6 +35,7 @@ cw_d3     d3     vss  10f
 cw_d4     d4     vss  10f
 cw_d5     d5     vss  10f
 cw_d6     d6     vss  10f
+cw_d7     d7     vss  10f
 cw_vcm    vcm    vss  40f
 cw_tpad   tpad   vss  20f
 

@@ -5,8 +5,10 @@ calla-sink model array bench
 * The drains are held at VCM. Noise is sensed in unit 0 alone and in
 * all seven together, so the model can part the noise that grows with
 * the number of units from the gate-line noise that grows with its square.
+* The half unit sits on the same gate line, as in the core.
 .param vdd=1.8
 .include ../spice/cancel_array.spice
+.include ../spice/half_unit.spice
 
 * ---------------------------------------------------------------- supply and reference
 vsupply  vdd  0    {vdd}
@@ -20,8 +22,10 @@ vd3      d3   0    0.80
 vd4      d4   0    0.80
 vd5      d5   0    0.80
 vd6      d6   0    0.80
+vdh      dh   0    0.80
 
 xdut     vg d0 d1 d2 d3 d4 d5 d6 0  cancel_array
+xhalf    vg dh 0                    half_unit
 
 * ---------------------------------------------------------------- current sense, 1 V per A
 bone     one  0    v = -i(vd0)
@@ -38,8 +42,9 @@ let unit3_a = -i(vd3)
 let unit4_a = -i(vd4)
 let unit5_a = -i(vd5)
 let unit6_a = -i(vd6)
+let half_a = -i(vdh)
 let vg_v = v(vg)
-print unit0_a unit1_a unit2_a unit3_a unit4_a unit5_a unit6_a vg_v
+print unit0_a unit1_a unit2_a unit3_a unit4_a unit5_a unit6_a half_a vg_v
 
 noise v(one) isink dec 40 0.5 40k 1
 setplot noise1

@@ -9,7 +9,7 @@ calla-sink input noise bench
 vsupply  vdd  0  {vdd}
 iph      vcm  in  dc {iph_dc} ac 1
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
-+        tser tshunt tout vtest tpad  calla_sink
++        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
 * ---------------------------------------------------------------- host ISINK noise
 * The host may put 0.7 pA/rtHz on ISINK. A noiseless source scales the

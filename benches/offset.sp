@@ -8,7 +8,7 @@ calla-sink output offset bench
 vsupply  vdd  0  {vdd}
 iph      vcm  in  dc {iph_dc}
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
-+        tser tshunt tout vtest tpad  calla_sink
++        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
 .control
 save out vcm vdd isink ibias vvcm#branch

@@ -13,11 +13,20 @@ calla-sink start-up bench
 .param t_reset = 20.2u
 .param t_enter = 1
 .param t_leave = 2
+.param t_kill = 1
+.param t_enter2 = 3
+.param t_leave2 = 4
+.param t_search = 1
+.param t_search_end = 2
+.param beat = 0
+
+.model ctrl_rtl d_cosim (simulation="ivlng" delay=50p
++                        sim_args=["$ROOT/build/cosim/calla_ctrl.vvp"])
 
 vsupply  vdd  0  pwl(0 0 10u {vdd})
 iph      vcm  in  dc {iph_dc}
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
-+        tser tshunt tout vtest tpad  calla_sink
++        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
 * tester idle at VCM
 vvtest   vtest_src  0  0.8

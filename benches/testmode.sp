@@ -2,7 +2,7 @@ calla-sink production test sequence through calla_ctrl
 * ------------------------------------------------------------------
 * testmode.sp  test mode entered and left through calla_ctrl
 * ------------------------------------------------------------------
-.param vdd=1.8 cancel=7 residual=0
+.param vdd=1.8 cancel=7 residual=0 reset_case=0
 .include host.spice
 .include controller.spice
 .csparam out_rest = {out_rest}
@@ -15,19 +15,40 @@ calla-sink production test sequence through calla_ctrl
 .param t_enter = 50.2u
 .param t_leave = 180.2u
 .csparam half_vdd = {vdd/2}
+.csparam reset_case = {reset_case}
+
+* A reset taken inside a second test mode drops TSER and raises TSHUNT in
+* the same instant, unlike the sequenced entry and exit, so its overlap
+* is printed on its own. The run goes on to it only with reset_case = 1,
+* to keep the mismatch runs short.
+.param t_enter2 = 235.2u
+.param t_kill = 250.2u
+.param t_leave2 = 1
+
+* search idle
+.param t_search = 1
+.param t_search_end = 2
+.param beat = 0
+
+.model ctrl_rtl d_cosim (simulation="ivlng" delay=50p
++                        sim_args=["$ROOT/build/cosim/calla_ctrl.vvp"])
 
 vsupply  vdd  0  {vdd}
 iph      vcm  in  pwl(0 0 5.5u 0 6.5u {iph_dc} {t_enter} {iph_dc} {t_enter+1u} 0
-+                     {t_leave+2.3u} 0 {t_leave+3.3u} {iph_dc})
++                     {t_leave+2.3u} 0 {t_leave+3.3u} {iph_dc} {t_enter2} {iph_dc} {t_enter2+1u} 0)
 vvtest   vtest_src  0  pwl(0 0.8 90u 0.8 91u 1.3 130u 1.3 131u 0.3 170u 0.3 171u 0.8)
 rvtest   vtest_src  vtest  50
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
-+        tser tshunt tout vtest tpad  calla_sink
++        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
 .control
 set filetype=ascii
 save out tpad vtest tser tshunt test_on xdut.xcore.xmux.tser_b xdut.xcore.xmux.tshunt_b
-tran 0.2u 230u
+if reset_case gt 0.5
+  tran 0.2u 260u
+else
+  tran 0.2u 230u
+end
 write testmode.raw v(out) v(tpad) v(vtest) v(tser) v(tshunt)
 
 * tester read from 29 us to 39 us after each step
@@ -66,6 +87,18 @@ else
   echo "s1_closed_us = $&s1_closed_us"
   echo "tpad_high_v = $&tpad_high"
   echo "tpad_low_v = $&tpad_low"
+end
+
+* reset inside the second test mode
+if reset_case gt 0.5
+  meas tran reset_overlap_s integ both_on from=245u to=258u
+  meas tran test_on_second avg v(test_on) from=245u to=250u
+  let reset_overlap_ns = reset_overlap_s*1e9
+  if test_on_second lt half_vdd
+    echo "error: calla_ctrl was not in test mode when the second reset came"
+  else
+    echo "reset_overlap_ns = $&reset_overlap_ns"
+  end
 end
 .endc
 .end

@@ -9,7 +9,7 @@ calla-sink THD bench
 vsupply  vdd  0  {vdd}
 iph      vcm  in  dc {iph_dc} sin({iph_dc} 2u 1k)
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
-+        tser tshunt tout vtest tpad  calla_sink
++        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 

@@ -24,7 +24,10 @@ flicker noise by (1 + gm*Rss)^2 while the thermal noise of Rss passes, so
 at full code the sink and not Rf sets the noise floor. The units share one
 gate line driven by a reference leg of seven identical cells, which the
 host's ISINK current feeds directly. The synthesised controller calla_ctrl
-registers the host's code, steers the units and sequences test mode.
+registers the host's code, steers the units and sequences test mode. It
+can also find the code itself from OUT, by a successive approximation
+that switches in half a unit and reads OUT against VCM with a strobed
+comparator (section 4).
 
 The IP contains the following blocks.
 
@@ -39,7 +42,8 @@ The IP contains the following blocks.
        common-centroid with three dummies
    * - cancel_steer
      - steers each unit's drain to IN or to DUMP (VDD), grouped 1/2/4 by
-       SEL[2:0], make-before-break between the two switches of a unit
+       SEL[2:0] and the half unit by HALF, through a low-Vt cascode on the
+       gate line, make-before-break between the two switches of a unit
    * - tia_opamp
      - two-stage Miller op-amp with a low-Vt PMOS input pair
    * - tia_feedback
@@ -49,9 +53,15 @@ The IP contains the following blocks.
    * - test_mux
      - T-switch (S1, S2, shunt S3) that injects VTEST through a 1 MOhm
        res_high_po of the Rf unit, and the TOUT gate to TPAD
+   * - half_unit
+     - half a unit, the unit's nfet above 17 Rss segments on the shared
+       gate line, switched in during a search
+   * - search_cmp
+     - strobed latch comparator of OUT against VCM, low-Vt PMOS input pair,
+       no static current
    * - calla_ctrl
-     - code register and test-mode sequencer, sky130_fd_sc_hd standard
-       cells
+     - code register, cancellation search and test-mode sequencer,
+       sky130_fd_sc_hd standard cells
 
 The block diagram is shown below.
 
@@ -65,11 +75,15 @@ The block diagram is shown below.
    VTEST --[Rinj]--[T]-+  test_mux             |     test_mux -+---> TPAD
                        |                  bias_mirror <-- IBIAS
                        +<-- cancel_steer <-- d0..d6 -- cancel_array
-                             ^ SEL[2:0]                  ^ VG
-                             |                           |
+                       |     ^ SEL[2:0]    ^ d7          ^ VG
+                       |     | HALF        +-- half_unit-+
+                       |     |                           |
    CLK, RST_N, CODE[2:0],    |                   ISINK (7 uA), reference leg
-   TEST_REQ --> calla_ctrl --+--> TSER, TSHUNT, TOUT
-                            +--> TEST_ON
+   TEST_REQ, SEARCH,         |
+   BEAT ------> calla_ctrl --+--> TSER, TSHUNT, TOUT
+                  ^    |    +--> TEST_ON, BUSY, VALID, FOUND[2:0]
+                  |    +-- STROBE --> search_cmp <-- OUT, VCM
+                  +------- CMP ------------+
 
 2 Pins and host requirements
 ----------------------------
@@ -141,6 +155,25 @@ provide, as the benches apply it.
    * - TEST_ON
      - out
      - high while the test path is closed.
+   * - SEARCH
+     - in
+     - search request, synchronous to CLK and settled within 250 ns of its
+       rising edge. A rise starts a search, and while it stays high SEL
+       takes the found code.
+   * - BEAT
+     - in
+     - search mode, read when a search starts: low for a steady light, high
+       for a pulsing one.
+   * - BUSY
+     - out
+     - high while a search runs.
+   * - VALID
+     - out
+     - high once a search has completed, low again at the next search, an
+       abandon or a reset.
+   * - FOUND[2:0]
+     - out
+     - code found by the last completed search.
 
 The noise figures in this datasheet leave out excess (1/f) noise of
 res_high_po, because the kit models none, although Rss and Rf carry DC.
@@ -171,7 +204,13 @@ CLK. Its ports are listed in the following table.
      - cancellation code, registered
    * - test_req
      - in
-     - request for test mode
+     - request for test mode, ahead of any search
+   * - search, beat
+     - in
+     - search request and mode
+   * - cmp
+     - in
+     - search_cmp's decision, high while OUT is below VCM
    * - sel[2:0]
      - out
      - unit-group selects to cancel_steer (bit 0 one unit, bit 1 two, bit 2
@@ -183,10 +222,19 @@ CLK. Its ports are listed in the following table.
    * - test_on
      - out
      - test path closed
+   * - half
+     - out
+     - half unit to IN, high during a search
+   * - strobe
+     - out
+     - comparator strobe, one cycle high for each decision
+   * - busy, valid, found[2:0]
+     - out
+     - search running, result valid, found code
 
 Reset asserts at once and sets sel = 000 (every unit to DUMP), tser =
-tout = test_on = 0 and tshunt = 1. It releases on the second clock edge
-after RST_N rises. The code register loads on the next edge and sel
+tout = test_on = half = strobe = busy = valid = 0, found = 000 and
+tshunt = 1. It releases on the second clock edge after RST_N rises. The code register loads on the next edge and sel
 follows it one edge later, so a new code reaches SEL two edges after it is
 presented. Every output is a flop, so no output glitches.
 
@@ -233,8 +281,12 @@ The shunt therefore opens one cycle before the series gates close, and
 the series gates open one cycle before the shunt closes, so S1 and S3
 never conduct together and VTEST is never tied to VCM. tser is never high
 while sel is not 000, so IN carries no cancellation current in test mode
-(design review R6). A request dropped during entry completes the entry and
-then leaves. A request raised during the exit waits until normal mode,
+(design review R6). A reset is the one exception to this order. Taken in
+test mode, it lowers tser and raises tshunt in the same instant, so S1 and
+S3 conduct together for a gate delay (0.20 ns at tt, row
+testmode_reset_overlap). Rinj then limits the current from VTEST into VCM
+to about 0.5 uA, which harms neither the tester nor the IP. A request
+dropped during entry completes the entry and then leaves. A request raised during the exit waits until normal mode,
 where sel holds the code for at least one cycle. The timing diagram is
 shown below, with the rising edges of CLK numbered.
 
@@ -250,20 +302,155 @@ shown below, with the rising edges of CLK numbered.
 
 calla_ctrl went through the kit's stock OpenROAD flow on sky130hd
 (``make flow``, flow/run.sh) with the 1 MHz clock, input and output delays
-of a quarter period and a 5 % derate on both edges. Synthesis gives 30 cells
-(15 flops, 479 um2 of cells), placed on an 80 um by 80 um die. The routed design
-has no route violation, a worst setup slack of 747.3 ns at
-ss_100C_1v60 and a worst hold slack of 0.207 ns at ff_n40C_1v95, each
+of a quarter period and a 5 % derate on both edges. Synthesis gives 264
+cells (58 flops, 2885 um2 of cells), placed on a 110 um by 110 um die.
+The routed design has no route violation, a worst setup slack of 744.3 ns
+at ss_100C_1v60 and a worst hold slack of 0.210 ns at ff_n40C_1v95, each
 corner timed alone with the flow's extracted parasitics.
 
 The logic bench (tb/calla_ctrl_tb.sv, ``make logic``) checks every output
-on every cycle against a reference model of the sequence, with directed
-cases for each transition and 4000 cycles of seeded random code and
-test_req. It reports no failure. Its reset test asserts RST_N 16 times,
-once at time zero with every input unknown, and finds no output bit
-unknown one clock later.
+on every cycle against a reference model of the sequence and the search.
+It has directed cases for each transition, every decision threshold from
+both sides, the dark and a light above full scale, the sequences of
+design review S2, and 44,000 cycles of seeded random code, test_req,
+search, beat and light. The sine-majority beat search runs at the real
+spacing of 2^15 cycles, and the vote-count case on a second instance with
+SPACING = 64. The bench reports no failure. Its reset test asserts RST_N
+40 times, once at time zero with every input unknown, and finds no output
+bit unknown one clock later.
 
-4 Electrical characteristics
+4 Cancellation search
+---------------------
+
+The search finds the code from OUT, so the host need not know the DC of
+the light. It is a successive approximation from bit 2 down. For a trial
+code c, calla_ctrl sets SEL to c - 1 and switches the half unit to IN,
+so the trial cancels c - 1/2 units. search_cmp then compares OUT with VCM
+on a one-cycle STROBE. CMP high means that OUT is below VCM, so the light
+is above the trial's threshold and the bit is kept. The found code is
+therefore the code nearest the light, up to 7, with each threshold at
+k + 1/2 units.
+
+4.1 Sequence
+~~~~~~~~~~~~
+
+A rise of SEARCH seen on a clock edge in normal mode starts a search.
+SEARCH already high on the edge that returns from reset or from test mode
+counts as a rise, and a rise during a search waits until that search
+ends. BEAT is read when the search starts. Each trial gives the loop 32
+cycles (STEP) to settle before its first strobe, and CMP is taken on the
+edge that ends each strobe. The decision and the next trial's code are
+loaded on that edge, so a trial lasts 33 cycles in fast mode.
+
+The modes are given in the following table, with a 1 MHz CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 22 24
+
+   * - BEAT
+     - Decision of a trial
+     - Strobes
+     - Search time
+   * - low
+     - the single strobe
+     - one a trial
+     - 99 cycles (99 us)
+   * - high
+     - a strict majority of 64 strobes, so a tie of 32 drops the bit
+     - 64 a trial, 2^15 cycles apart
+     - 3 x (32 + 63 x 2^15 + 1) cycles (6.19 s)
+
+BUSY and HALF are high while the search runs. At its end FOUND takes the
+code and VALID rises. While SEARCH is high and VALID is high, SEL takes
+FOUND, and otherwise SEL takes the code register. A host that leaves
+SEARCH high therefore runs on the found code, and one that drops SEARCH
+returns to CODE[2:0]. A TEST_REQ abandons a search in progress, and a
+reset clears VALID and FOUND. Either way VALID stays low until a search
+completes, so a lost search is never read as a result (design review
+S2).
+
+The timing of a fast search with 4.2 uA of light is shown below, with the
+rising edges of CLK counted from the one that first sees SEARCH high.
+
+::
+
+   CLK     _|-|_|-|_ ... _|-|_|-|_ ... _|-|_|-|_ ... _|-|_|-|_
+   SEARCH  _/--------------------------------------------------
+   BUSY    ___/----------------------------------------\_______
+   HALF    ___/----------------------------------------\_______
+   SEL     =c=X=== 011 ========X=== 101 =====X=== 100 =X= 100 =
+   STROBE  ________________/-\_____________/-\________/-\______
+   VALID   ===\________________________________________/-------
+   FOUND   ==== previous ==============================X== 100 =
+   edge      0            32 33           65 66       98 99
+
+4.2 Choice of mode
+~~~~~~~~~~~~~~~~~~
+
+Fast mode is for a steady light, with the LEDs off or held at a constant
+drive, and finishes in 99 us. On a pulsing light its single strobe reads
+the light of that instant, so the code can be off by one or more steps
+(design review S1). Beat mode spreads 64 strobes of each trial over about
+2 s, so the majority reads the median light of several beats. It takes
+6.2 s, which the host should spend once at start-up and after a large
+change of ambient light.
+
+4.3 Implementation
+~~~~~~~~~~~~~~~~~~
+
+half_unit is the unit's nfet (w 20 um, l 8 um) above 17 of the unit's Rss
+segments, on the shared gate line. It gives 0.5005 of a unit at tt,
+0.4950 at ss_cold and 0.5075 at ff_hot (figure half_units of the model
+bench, whose array run senses it beside the extracted units). Sixteen
+segments gave 0.53 at tt. HALF drives an eighth branch of cancel_steer, whose
+switches and cascode are those of a unit.
+
+search_cmp is a strobed latch. Its input pair is pfet_01v8_lvt (w 24 um,
+l 2 um in four fingers) with the n-well on the common source, so it keeps
+its VSG at ss_cold with VCM at 0.80 V (design review S5). A PMOS tail
+switch (w 0.42 um, l 4 um) powers the pair only while STROBE is high, and
+its slow rise keeps the kickback on OUT from depending on the previous
+decision. The latch's decision sets a NAND SR latch, which holds CMP
+until the next strobe. CMP reaches calla_ctrl through a kit buffer. The
+comparator bench (benches/search_cmp.sp, the block alone at each corner)
+gives the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Offset sigma, 30 samples (mV)
+     - Decision at 1 mV (ns)
+     - Idle current (nA)
+   * - tt
+     - -0.95
+     - 2.04
+     - 57.4
+     - 0.025
+   * - ss_cold
+     - -0.55
+     - 2.00
+     - 81.0
+     - 0.022
+   * - ff_hot
+     - -1.35
+     - 2.11
+     - 47.0
+     - 0.036
+
+4.4 Figures
+~~~~~~~~~~~
+
+SEARCH_FIGURES
+
+The fast search at tt with 4.2 uA of light is shown below (the search
+bench at tt, extracted array, ``make plots``).
+
+.. image:: plots/search_tt.png
+
+5 Electrical characteristics
 ----------------------------
 
 The table below is generated by tools/spec_table.py (``make
@@ -290,7 +477,7 @@ The noise figures come from ``.noise``. In normal mode the controller's
 outputs are static and only CLK toggles. ngspice has no periodic noise
 analysis, so any noise that CLK couples into IN is not in these figures.
 
-5 Typical curves
+6 Typical curves
 ----------------
 
 Every curve in this datasheet is redrawn by ``make plots`` from a run
@@ -314,7 +501,7 @@ residual of 2 uA peak is shown below, with the extracted array.
 
 .. image:: plots/main_tt.png
 
-6 Test mode
+7 Test mode
 -----------
 
 In test mode the tester drives VTEST to VCM + 0.5 V and VCM - 0.5 V. The
@@ -337,7 +524,7 @@ test_ratio). S1 and S3 never conduct together (row testmode_overlap). OUT
 returns to within 4.8 mV of VCM 40 us after exit (row
 testmode_exit_rest).
 
-7 Model
+8 Model
 -------
 
 The Python model (calla/model.py) holds the residual transimpedance with
@@ -437,7 +624,7 @@ following table.
      - -21.2
      - -0.30
 
-8 Layout
+9 Layout
 --------
 
 cancel_array is drawn by layout/cancel_array.py (gdstk) from the kit's own
@@ -448,8 +635,8 @@ are not drawn, and calla_ctrl's routed layout is the flow's own.
 
 .. image:: plots/cancel_array.png
 
-9 Open items
-------------
+10 Open items
+-------------
 
 Every binding row, both stretch rows and the three planted faults of
 signoff/calla_sink.toml are met in ``signoff run``, and signoff/pending

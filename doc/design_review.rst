@@ -11,8 +11,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in
 it. Each finding is kept below with its failing case, its severity, the fix
 taken and the run that covers it. Findings N1 and N2 come from a second
-reading of the plan and the specification, and R10 to R12 from the review
-of the first landed schematic. The covering runs are rows of
+reading of the plan and the specification, R10 to R12 from the review
+of the first landed schematic, R13 to R17 from the review of the second
+landing, and S1 to S5 from the review of the search and the drawn
+feedback network before their design. The covering runs are rows of
 ``signoff/calla_sink.toml`` unless the table says otherwise. Those rows
 simulate cancel_array as extracted from its layout and every other block as
 its schematic.
@@ -157,6 +159,77 @@ its schematic.
      - low
      - R1 is restated above with the right reason.
      - This table.
+   * - R13
+     - The model's deck assembler pasted the schematic cancel_array after
+       the extracted one, and ngspice kept whichever came first with only
+       a redefinition warning.
+     - medium
+     - The assembler drops every subcircuit that the sign-off netlist
+       already defines, and a redefinition warning in any log fails the
+       run.
+     - tests/test_blocks.py, a duplicate cell through ngspice. No model
+       bench log of the three corners holds the warning.
+   * - R14
+     - At CANCEL=7 row model_noise cannot tell the units' n law from the
+       reference leg's n squared law.
+     - low
+     - The model bench also runs the whole circuit at CANCEL=3.
+     - Row model_noise_cancel3 (noise_err3_db at most 1.5 dB).
+   * - R15
+     - The model's dynamic range left out the host's ISINK allowance.
+     - low
+     - The model carries the allowance as a term and prints dr_db and
+       dr_host_db. Section 8 of the datasheet says which is which.
+     - The model bench's dr_host_db (stretch row model_range_host).
+   * - R16
+     - An asynchronous reset in test mode switches S1 and S3 together.
+     - low
+     - Kept, because Rinj limits the current to about 0.5 uA. The
+       datasheet's reset text states it.
+     - The testmode bench with reset_case = 1, row testmode_reset_overlap.
+   * - R17
+     - Supply rejection at full code was 53.6 dB at ss_cold, because the
+       unit drains followed VDD through the IN-side switches.
+     - medium
+     - A low-Vt cascode with its gate on VG between each unit and its two
+       small switches holds the unit drain still.
+     - benches/psrr.sp, rows supply_sensitivity and psrr_rest.
+   * - S1
+     - A search on a pulsing light reads the pulse of that instant.
+     - high
+     - BEAT selects a majority of 64 strobes spaced 2^15 cycles.
+     - The logic bench at the real spacing, rows search_beat and
+       search_fast_pulse with the spacing compressed to 2 cycles, and the
+       model's search on its PPG records.
+   * - S2
+     - A lost search left SEL on a stale code with nothing to tell the
+       host.
+     - medium
+     - The request is held until served, VALID marks a completed search,
+       and SEL takes FOUND only while SEARCH and VALID are high.
+     - The S2 sequences of the logic bench against its reference model
+       (row logic_bench).
+   * - S3
+     - The threshold budget left out the TIA offset and overestimated
+       what sixteen segments give.
+     - low
+     - The half unit has 17 segments, chosen from simulation, and the
+       residual bound is 0.7 uA.
+     - Rows search_residual at every corner and search_residual_mismatch
+       with 30 samples at tt.
+   * - S4
+     - The blocks table contradicted the drawn feedback network's
+       section.
+     - low
+     - The plan's table gives both blocks' ports before and after the
+       feedback network is drawn.
+     - Not yet covered. Rinj still sits in test_mux, and the drawn
+       network has no configuration (signoff/pending, tia_feedback).
+   * - S5
+     - A pfet_01v8 pair had no VSG to spare at 0.80 V.
+     - low
+     - The pair is pfet_01v8_lvt with its n-well on the common source.
+     - The search rows at ss_cold, and row cmp_offset at ss_cold.
 
 2 Crossings
 -----------

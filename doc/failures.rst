@@ -27,6 +27,26 @@ Bias mirror dead state
    supply current when started from a forced zero. The follower xn_start
    lifts ncas whenever the cascodes block IBIAS, and is off in operation.
 
+Steering switches set the supply rejection
+   With each unit's drain taken straight to its IN-side switch, the
+   switch's on-resistance (about 30 kOhm at ss_cold, gate on VDD) moved the
+   unit drain by 0.22 V per volt of supply, and the unit's 0.15 GOhm output
+   resistance turned that into current. benches/psrr.sp gave 9.5 pA per mV
+   of VDD referred to IN (53.6 dB) at ss_cold and CANCEL=7. Each unit now
+   has a low-Vt cascode (W 20 um, L 1 um) with its gate on the gate line,
+   which holds the unit drain at VG - VGS in both steering states. The
+   worst figure from 10 Hz to 1 kHz is now 0.30 pA/mV (ff_hot, CANCEL=7).
+
+Comparator latch held at its midpoint
+   With search_cmp in the top cell, the supply bench read 4.2 uA more than
+   the comparator could draw. Its SR latch holds its state while STROBE is
+   low, and before any strobe the operating point found the latch's
+   metastable midpoint (q at 0.72 V at tt), which a noiseless transient
+   never leaves, so both NAND gates conducted. A silicon latch leaves that
+   point within nanoseconds. A .nodeset on q inside search_cmp starts the
+   simulation from one of its stable states, and the idle current is
+   0.02 nA.
+
 Feedback resistor body on a global node
    tia_feedback had no vss pin, so its res_high_po bodies were tied to node 0
    inside the block. A vss port was added to tia_feedback and wired in the
@@ -67,8 +87,52 @@ Co-simulated controller never left time zero
    ``timescale`` is given, so no whole tick ever passed. The wrapper
    benches/calla_ctrl_cosim.sv now sets a 1 ns unit.
 
+Floating comparator pin voided an operating point
+   While the top cell gained its search pins, CMP had no driver inside the
+   block. ngspice found the matrix singular at that node, fell back to a
+   transient operating point without an error, and OUT moved by 15 mV at
+   ss_cold. The figures of that netlist were discarded and every pin has a
+   driver or a load in the benches (a kit buffer reads CMP).
+
 Co-simulation time reversal
    With a 1 ps precision, ngspice's rejected time steps went back a few
    picoseconds behind Icarus, and the shim printed an error that voided the
    run. A 1 ns precision keeps such a step inside one tick. The controller
    has no delays of its own, so nothing is lost.
+
+Co-simulation warning at the first time step
+   Every run with calla_ctrl in d_cosim prints "output scheduled with
+   impossible delay" once, near 2 ns. ngspice 45's d_cosim does not run
+   Icarus at time zero, so the controller's reset outputs are first
+   computed at the first time step and stamped with time zero plus the
+   50 ps model delay, which is already past. Until then every output is
+   low, TSHUNT included, and from that step on the outputs hold calla_ctrl's
+   reset values. Every bench holds RST_N low for its first 2.2 us or more
+   and measures nothing in that time, and the 1 ns timescale of the wrapper
+   plays no part in it, so the warning does no harm and is left in the
+   logs.
+
+Controller outgrew its die
+   With the search, calla_ctrl grew from 30 to 264 cells (58 flops, 2885
+   um2), 84 % of the old 60 um by 60 um core, and detailed placement failed
+   during clock-tree synthesis. The die is now 110 um by 110 um with a
+   placement density of 0.50. The routed design then had one unloaded half
+   adder sum in the vote counter, whose net has no SPEF entry, and the
+   parasitics check of flow/run.sh stopped on it. That check now passes a
+   driver whose net has no load pin and no port, and still fails any loaded
+   net without parasitics.
+
+Model bench without the CMP buffer
+   Once the bench board read CMP through sky130_fd_sc_hd__buf_1, the
+   model's TIA deck failed with an unknown subcircuit at every corner,
+   because its assembler took cells only from the project. It now takes
+   every standard cell that a deck uses from the kit that the corner's
+   header loads.
+
+Logic bench too slow for CI
+   The beat-mode searches at the real 2^15 spacing made the logic bench run
+   12.4 M cycles in 9 minutes, and CI runs it twice. Its outputs are now
+   compared as one vector per cycle, the model is stepped only when its
+   state can change, and the vote-count case runs on a second instance with
+   SPACING = 64. It takes about 95 s, and the sine-majority case stays at
+   the real spacing.

@@ -25,8 +25,9 @@ export HOLD_SLACK_MARGIN = 0.2
 
 # ---------------------------------------------------------------- floorplan
 # The power straps repeat every 27 um on met4 and met5, so the core
-# spans two pitches in both axes.
-export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 10 10 70 70
+# spans three pitches in both axes. The search logic synthesises to
+# about 2900 um2, near 36 % of the core.
+export DIE_AREA  = 0 0 110 110
+export CORE_AREA = 10 10 100 100
 
-export PLACE_DENSITY = 0.40
+export PLACE_DENSITY = 0.50

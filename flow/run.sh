@@ -5,7 +5,9 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$root/build/flow
+out=${SIGNOFF_DIR:-$root/build}
+mkdir -p "$out"
+work=$(cd "$out" && pwd)/flow
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow scripts}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
 
@@ -18,8 +20,8 @@ flow_variable() {
 
 # ---------------------------------------------------------------- flow
 # Every run starts empty, so no figure can come from an earlier run. The
-# flow runs from inside build/flow because it writes scratch files into
-# its working folder.
+# flow runs from inside its own folder (flow under $SIGNOFF_DIR, or
+# build/flow) because it writes scratch files into its working folder.
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
@@ -74,14 +76,20 @@ if {[catch {
     set_timing_derate -early 0.95
 
     # A driver left without parasitics would be timed with no wire at
-    # all. Only outputs that drive no net, such as the unused side of a
-    # tie cell, may stay so.
+    # all. Only outputs with no load may stay so, such as the unused side
+    # of a tie cell or a half adder's unused sum, whose net holds the
+    # driver alone and is left out of the SPEF.
     with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
     puts \$annotation
     foreach line [split \$annotation "\n"] {
         if {![regexp {^ (\S+)\$} \$line -> driver]} continue
         set pin [get_pins -quiet \$driver]
-        if {[llength \$pin] != 1 || [\$pin net] ne "NULL"} { error "\$driver has no parasitics" }
+        if {[llength \$pin] != 1} { error "\$driver has no parasitics" }
+        set net [\$pin net]
+        if {\$net eq "NULL"} continue
+        set loads [llength [get_pins -quiet -of_objects \$net -filter {direction == input}]]
+        incr loads [llength [get_ports -quiet -of_objects \$net]]
+        if {\$loads > 0} { error "\$driver has no parasitics" }
     }
     check_setup -verbose
     report_checks -path_delay $delay -group_path_count 5 -format full_clock_expanded \\

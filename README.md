@@ -13,10 +13,18 @@ At full code the sink sets the noise floor. Each unit is an nfet_01v8 of 160 um2
  VTEST --[Rinj]--[T]-+  test_mux             |     test_mux -+---> TPAD
                      |                  bias_mirror <-- IBIAS
                      +<-- cancel_steer <-- d0..d6 -- cancel_array, 7 units
-                          SEL[2:0], DUMP = VDD                 ^ VG
-                                                               |
- ISINK (7 uA) --------------------------------> cancel_array, 7-cell reference leg
+                          ^ SEL[2:0], HALF  ^ d7               ^ VG
+                          | DUMP = VDD      +---- half_unit ---+
+                          |                                    |
+ ISINK (7 uA) ------------|--------------------> cancel_array, 7-cell reference leg
+                          |
+ CLK, RST_N, CODE[2:0], --> calla_ctrl --> TSER, TSHUNT, TOUT, TEST_ON
+ TEST_REQ, SEARCH, BEAT      ^       |  --> BUSY, VALID, FOUND[2:0]
+                         CMP |       | STROBE
+                             +-- search_cmp <-- OUT, VCM
 ```
+
+calla_ctrl can find the code itself. A successive approximation from bit 2 down sets each trial code c as c - 1 units plus the half unit, and search_cmp reads OUT against VCM on a strobe. With BEAT low one strobe decides each trial and the search takes 99 us. With BEAT high a majority of 64 strobes, 2^15 cycles apart, decides it, so the code follows the median of a pulsing light.
 
 The datasheet, with the host's pin requirements, the controller's timing, the electrical characteristics over corners and mismatch, the typical curves and the model, is [doc/datasheet.rst](doc/datasheet.rst).
 
