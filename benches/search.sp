@@ -45,8 +45,8 @@ if beat_mode gt 0.5
   tran 0.2u 500u
   let t_end = 490u
 else
-  tran 0.2u 124u
-  let t_end = 116u
+  tran 0.2u 116u
+  let t_end = 108u
 end
 
 write search.raw v(out) v(busy) v(valid) v(strobe) v(half) v(cmp) v(sel2) v(sel1) v(sel0)

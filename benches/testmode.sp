@@ -12,8 +12,8 @@ calla-sink production test sequence through calla_ctrl
 * while test mode is in, as on a tester. The code register keeps 7
 * throughout, so SEL = 000 in test mode comes from calla_ctrl alone.
 .param t_reset = 2.2u
-.param t_enter = 50.2u
-.param t_leave = 180.2u
+.param t_enter = 25.2u
+.param t_leave = 90.2u
 .csparam half_vdd = {vdd/2}
 .csparam reset_case = {reset_case}
 
@@ -21,8 +21,8 @@ calla-sink production test sequence through calla_ctrl
 * the same instant, unlike the sequenced entry and exit, so its overlap
 * is printed on its own. The run goes on to it only with reset_case = 1,
 * to keep the mismatch runs short.
-.param t_enter2 = 235.2u
-.param t_kill = 250.2u
+.param t_enter2 = 117.2u
+.param t_kill = 127.2u
 .param t_leave2 = 1
 
 * search idle
@@ -36,7 +36,7 @@ calla-sink production test sequence through calla_ctrl
 vsupply  vdd  0  {vdd}
 iph      vcm  in  pwl(0 0 5.5u 0 6.5u {iph_dc} {t_enter} {iph_dc} {t_enter+1u} 0
 +                     {t_leave+2.3u} 0 {t_leave+3.3u} {iph_dc} {t_enter2} {iph_dc} {t_enter2+1u} 0)
-vvtest   vtest_src  0  pwl(0 0.8 90u 0.8 91u 1.3 130u 1.3 131u 0.3 170u 0.3 171u 0.8)
+vvtest   vtest_src  0  pwl(0 0.8 45u 0.8 46u 1.3 65u 1.3 66u 0.3 85u 0.3 86u 0.8)
 rvtest   vtest_src  vtest  50
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 +        tser tshunt tout vtest tpad half strobe cmp  calla_sink
@@ -45,28 +45,28 @@ xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 set filetype=ascii
 save out tpad vtest tser tshunt test_on xdut.xcore.xmux.tser_b xdut.xcore.xmux.tshunt_b
 if reset_case gt 0.5
-  tran 0.2u 260u
+  tran 0.2u 137u
 else
-  tran 0.2u 230u
+  tran 0.2u 115u
 end
 write testmode.raw v(out) v(tpad) v(vtest) v(tser) v(tshunt)
 
-* tester read from 29 us to 39 us after each step
-meas tran normal_out   avg v(out)   from=40u  to=50u
-meas tran test_out     avg v(out)   from=80u  to=90u
-meas tran tpad_high    avg v(tpad)  from=120u to=130u
-meas tran vtest_high   avg v(vtest) from=120u to=130u
-meas tran tpad_low     avg v(tpad)  from=160u to=170u
-meas tran vtest_low    avg v(vtest) from=160u to=170u
-meas tran exit_out     avg v(out)   from=220u to=230u
-meas tran test_on_mid  avg v(test_on) from=60u to=170u
+* tester read from 14 us to 19 us after each step
+meas tran normal_out   avg v(out)   from=20u  to=25u
+meas tran test_out     avg v(out)   from=40u  to=45u
+meas tran tpad_high    avg v(tpad)  from=60u  to=65u
+meas tran vtest_high   avg v(vtest) from=60u  to=65u
+meas tran tpad_low     avg v(tpad)  from=80u  to=85u
+meas tran vtest_low    avg v(vtest) from=80u  to=85u
+meas tran exit_out     avg v(out)   from=110u to=115u
+meas tran test_on_mid  avg v(test_on) from=30u to=85u
 
 * S1 and S3 conduct when either gate of their transmission gate is past mid-supply
 let s1_on = (v(tser) gt half_vdd) or (v(xdut.xcore.xmux.tser_b) lt half_vdd)
 let s3_on = (v(tshunt) gt half_vdd) or (v(xdut.xcore.xmux.tshunt_b) lt half_vdd)
 let both_on = s1_on and s3_on
-meas tran overlap_s integ both_on from=0 to=230u
-meas tran s1_closed_s integ s1_on from=0 to=230u
+meas tran overlap_s integ both_on from=0 to=115u
+meas tran s1_closed_s integ s1_on from=0 to=115u
 
 let ratio_vv = -(tpad_high - tpad_low)/(vtest_high - vtest_low)
 let normal_rest_mv = (normal_out - out_rest)*1000
@@ -91,8 +91,8 @@ end
 
 * reset inside the second test mode
 if reset_case gt 0.5
-  meas tran reset_overlap_s integ both_on from=245u to=258u
-  meas tran test_on_second avg v(test_on) from=245u to=250u
+  meas tran reset_overlap_s integ both_on from=122u to=135u
+  meas tran test_on_second avg v(test_on) from=122u to=127u
   let reset_overlap_ns = reset_overlap_s*1e9
   if test_on_second lt half_vdd
     echo "error: calla_ctrl was not in test mode when the second reset came"

@@ -535,12 +535,22 @@ noise with n^2, and Rf, op-amp, board and leakage terms not at all. Each
 term is a white floor with a fitted flicker corner and slope. The op-amp's
 input noise is seen through 1/Rf and a fitted input capacitance.
 
+The Python model (calla/model.py) holds the equations. The block runs
+with their fits (calla/blocks.py), the PPG records (calla/records.py) and
+the search (calla/search.py) have their own modules.
+
 The model bench (``make model CORNER=...``) takes the parameters at each
-corner from block runs made there: the array with its drains held at VCM
-and one or seven drains sensed, the TIA with the array off, and the
-leakage bench. It then compares the model with one whole-circuit
-``.noise`` run at CANCEL=7. The figures of ``signoff run`` are given in
-the following table. The array is extracted in every run.
+corner from block runs made there: the array with its drains held at VCM,
+one or seven drains sensed and the half unit beside them, the TIA with
+the array off, and the leakage bench. It then compares the model with
+whole-circuit ``.noise`` runs at CANCEL=7 and CANCEL=3. At full code the
+units' noise, which grows with n, and the gate line's, which grows with
+n^2, add to the same power whatever their split, so only the second code
+tells the two laws apart (design review R14). The bench's deck assembler
+drops every subcircuit that the sign-off netlist already defines, and a
+redefinition warning in any log fails the run, so the model always runs on
+the extracted array (design review R13). The figures of ``signoff run``
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -548,38 +558,115 @@ the following table. The array is extracted in every run.
    * - Corner
      - Transimpedance (kOhm)
      - Pole (kHz)
-     - Model noise (pA)
-     - Transistor noise (pA)
+     - Model / transistor noise, CANCEL=7 (pA)
      - Error (dB)
-     - Dynamic range (dB)
+     - Model / transistor noise, CANCEL=3 (pA)
+     - Error (dB)
    * - tt
-     - 199.70
-     - 82.1
-     - 126.50
-     - 126.54
-     - 0.002
-     - 80.98
+     - MODEL_TT_ZT
+     - MODEL_TT_POLE
+     - 126.5 / 126.0
+     - 0.032
+     - 83.09 / 82.74
+     - 0.037
    * - ss_cold
-     - 219.07
-     - 66.3
-     - 111.48
-     - 111.48
-     - 0.0003
-     - 82.08
+     - MODEL_SS_ZT
+     - MODEL_SS_POLE
+     - 111.5 / 111.1
+     - 0.029
+     - 73.06 / 72.78
+     - 0.034
    * - ff_hot
-     - 177.12
-     - 105.7
-     - 143.49
-     - 143.54
-     - 0.003
-     - 79.89
+     - MODEL_FF_ZT
+     - MODEL_FF_POLE
+     - 143.5 / 142.9
+     - 0.038
+     - 94.53 / 94.08
+     - 0.041
+
+The input noise over the pulse band, 0.5 Hz to 10 Hz, is the figure that a
+PPG user compares. It is far below the 1 Hz to 20 kHz figure, because only
+flicker noise and a narrow slice of the white floor fall in it. The noise
+sweeps start at 0.5 Hz, and over this band the model agrees with the
+transistors within 0.13 dB at every corner (row model_noise_pulse). The
+noise at CANCEL=7 in both bands is given below, from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.5 Hz to 10 Hz (pA rms)
+     - 1 Hz to 20 kHz (pA rms)
+     - 1 Hz to 20 kHz with the host's ISINK allowance (pA rms)
+   * - tt
+     - 21.1
+     - 126.5
+     - 160.6
+   * - ss_cold
+     - 18.9
+     - 111.5
+     - 149.1
+   * - ff_hot
+     - 24.1
+     - 143.5
+     - 174.3
 
 The dynamic range is the rms of a 2 uA peak sine over the input noise
-measured on long PPG records. Each record is 64 s at 65,536 Hz with
-cardiac pulses and their harmonics, respiratory modulation, and ambient
-and LED DC that the chosen code cancels. Its noise is synthesised from the
-model's densities with a fixed seed. The worst record is the one at code 7
-(6.9 uA of DC), shown below at ss_cold.
+from 1 Hz to 20 kHz, measured on long PPG records. Each record is 64 s at
+65,536 Hz with cardiac pulses and their harmonics, respiratory
+modulation, and ambient and LED DC. Its noise is synthesised from the
+model's densities with a fixed seed. Each record starts with a beat-mode
+search, whose thresholds come from the half unit's current and the TIA's
+offset at the corner and from a comparator offset of +/-9 mV at OUT, and
+the record runs at the code that the search finds. dr_db counts the IP's
+own noise alone and is the figure that row model_range holds. dr_host_db
+adds the host's 0.7 pA/rtHz on ISINK, which reaches IN in proportion to
+the code (design review R15). A host that meets its ISINK requirement
+should expect dr_host_db. The lowest of the three records at each corner
+is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dr_db (dB)
+     - dr_host_db (dB)
+   * - tt
+     - 80.98
+     - 78.90
+   * - ss_cold
+     - 82.08
+     - 79.55
+   * - ff_hot
+     - 79.89
+     - 78.19
+
+The search of each record is given below. Its residual is the record's
+mean DC less the found code, and the median error is the median of the
+light less its mean. The figures are the same at every corner to within
+0.01 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Found code
+     - Residual (uA)
+     - Median error (uA)
+   * - full
+     - 7
+     - -0.089
+     - -0.0084
+   * - middle
+     - 3
+     - 0.405
+     - -0.0037
+   * - foot
+     - 1
+     - -0.098
+     - -0.0013
+
+The worst record is the one at code 7, shown below at ss_cold.
 
 .. image:: plots/model_ppg.png
 

@@ -92,8 +92,10 @@ The benches hold the IP to the conditions in the following table.
 | VCM | 0.80 V from the host reference through 50 Ohm |
 | ISINK | 7 uA host current into the reference leg, with compliance down to VDD - 0.5 V and at most 0.7 pA/rtHz from 1 Hz to 20 kHz; the bench source holds its current down to 0.1 V, so row vref_headroom holds VDD - VG at 0.5 V or more |
 | IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance in the bench |
-| SEL, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode and startup benches; VDD-referred logic levels through 1 kOhm in the others |
-| CLK, RST_N, CODE, TEST_REQ | host levels with 5 ns edges through 1 kOhm and 0.2 pF into kit input buffers; CLK at 1 MHz |
+| SEL, HALF, STROBE, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode, startup and search benches; VDD-referred logic levels through 1 kOhm in the others, with HALF and STROBE low |
+| CMP | read by a kit buffer (sky130_fd_sc_hd__buf_1) in every bench, and by calla_ctrl behind it where calla_ctrl runs |
+| CLK, RST_N, CODE, TEST_REQ, SEARCH, BEAT | host levels with 5 ns edges through 1 kOhm and 0.2 pF into kit input buffers; CLK at 1 MHz |
+| search spacing | calla_ctrl is compiled with SPACING = 2 cycles in place of 2^15 for the search bench, with an 8.4 kHz pulse in beat mode |
 
 The noise bench adds the host's 0.7 pA/rtHz to ISINK through a noiseless source and reports the IP's own figure without it (row noise) and with it (row noise_host).
 
@@ -128,14 +130,16 @@ The other targets are listed below.
 | `make mc` | ratio and testmode benches with 30 fixed-seed mismatch samples at every corner |
 | `make testmode` | the production test sequence through calla_ctrl at every corner, and the loop in test mode |
 | `make tables` | regenerates the gm/ID tables in `tables/gmid` |
-| `make plots` | reruns the main, noise, loop and testmode benches and the model and redraws the datasheet's curves in `doc/plots/` (installs matplotlib) |
+| `make plots` | reruns the main, noise, loop, testmode and search benches and the model and redraws the datasheet's curves in `doc/plots/` (installs matplotlib) |
 | `make characteristics` | writes the datasheet's table `doc/characteristics.rst` from the last `signoff run signoff/calla_sink.toml` |
 | `make array` | draws `build/gds/cancel_array.gds`, runs `signoff run signoff/cancel_array.toml` and redraws `doc/plots/cancel_array.png` |
 | `make centroid` | the gradient study of the array's placement |
 | `make crossings` | each block's shortest bench at the five crossings between the signed-off corners, recorded in the design review |
 | `make loopcheck` | the loop broken at OUT by one source, beside Tian's method, at tt |
-| `make model CORNER=ss_cold` | fits the model at that corner from block runs, prints its parameters and figures, keeps them in `build/model/` and draws a PPG record into `doc/plots/model_ppg.png` |
+| `make model CORNER=ss_cold` | fits the model at that corner from block runs, compares it with the whole circuit's noise at CANCEL=7 and 3, runs a beat-mode search at the start of each PPG record, prints its parameters and figures, keeps them in `build/model/` and draws a PPG record into `doc/plots/model_ppg.png` |
 | `make linearity` | the cancellation error of every code over 30 mismatch samples at every corner, from the model, into `build/model/linearity.md` |
+| `make search` | the cancellation search through calla_ctrl at every corner: ten steady lights in fast mode, then a pulsing light in beat mode and in fast mode |
+| `make psrr` | supply rejection referred to IN at CANCEL=0 and 7 at every corner |
 | `make logic` | the controller's self-checking bench and reset test in Icarus |
 | `make flow` | calla_ctrl through the stock OpenROAD flow into `build/flow`, with its route violations and slack |
 
@@ -149,7 +153,7 @@ The other targets are listed below.
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for calla_ctrl |
 | `layout/` | the array's drawing script and the Magic script for its device cells |
 | `review/` | the configuration of the crossings run |
-| `calla/` | noise integration, THD, the gain fit, the placement gradient study and the model |
+| `calla/` | noise integration, THD, the gain fit, the placement gradient study, and the model with its block runs, PPG records and search |
 | `tools/` | the gm/ID script, the plot scripts and the generator of the datasheet's table |
 | `tests/` | known-answer tests of the calla package, the model, the datasheet's table and the array's placement; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the front end and the drawn array, the locked limits and the pending list |
