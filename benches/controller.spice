@@ -4,7 +4,8 @@
 * Needs .param vdd and bit0..bit2 (host.spice), the host's timing
 * t_reset (rst_n released), t_enter and t_leave (test_req), t_kill (a
 * second reset, 2 us long), t_enter2 and t_leave2 (a second test
-* request), t_search and t_search_end (search), the level beat, and a
+* request), t_search and t_search_end (search), the level beat, the
+* number of CLK cycles clk_cycles (0 runs CLK throughout), and a
 * .model ctrl_rtl of kind d_cosim naming the compiled controller. Times
 * must rise in that order within each pin; a pin not used in a run is
 * given times past its end.
@@ -12,7 +13,7 @@
 * ---------------------------------------------------------------- host pins
 * Host outputs with 5 ns edges behind 1 kOhm and 0.2 pF of route, into
 * kit input buffers. Inputs change mid-cycle, away from the rising edge.
-vclk_src    clk_src     0  pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+vclk_src    clk_src     0  pulse(0 {vdd} 0.5u 5n 5n 495n 1u {clk_cycles})
 vrst_src    rst_n_src   0  pwl(0 0 {t_reset} 0 {t_reset+5n} {vdd} {t_kill} {vdd} {t_kill+5n} 0
 +                              {t_kill+2u} 0 {t_kill+2u+5n} {vdd})
 vreq_src    req_src     0  pwl(0 0 {t_enter} 0 {t_enter+5n} {vdd} {t_leave} {vdd} {t_leave+5n} 0

@@ -23,6 +23,7 @@ calla-sink cancellation search bench
 .param t_leave2 = 5
 .param t_search = 4.2u
 .param t_search_end = 6
+.param clk_cycles = 0
 
 * Compiled with SPACING = 2 cycles in place of 2^15, so a beat-mode
 * search takes 0.48 ms here. Fast mode never uses the spacing.

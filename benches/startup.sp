@@ -20,6 +20,12 @@ calla-sink start-up bench
 .param t_search_end = 2
 .param beat = 0
 
+* CLK stops after 200 cycles, once the code has reached SEL, and
+* calla_ctrl holds every output. Every clock edge costs the transient
+* about 30 time steps, so a clock through all 3 ms made the run take
+* longer than its time-out. Runs with CLK throughout settled as early.
+.param clk_cycles = 200
+
 .model ctrl_rtl d_cosim (simulation="ivlng" delay=50p
 +                        sim_args=["$ROOT/build/cosim/calla_ctrl.vvp"])
 

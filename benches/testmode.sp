@@ -29,6 +29,7 @@ calla-sink production test sequence through calla_ctrl
 .param t_search = 1
 .param t_search_end = 2
 .param beat = 0
+.param clk_cycles = 0
 
 .model ctrl_rtl d_cosim (simulation="ivlng" delay=50p
 +                        sim_args=["$ROOT/build/cosim/calla_ctrl.vvp"])

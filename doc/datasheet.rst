@@ -283,8 +283,8 @@ never conduct together and VTEST is never tied to VCM. tser is never high
 while sel is not 000, so IN carries no cancellation current in test mode
 (design review R6). A reset is the one exception to this order. Taken in
 test mode, it lowers tser and raises tshunt in the same instant, so S1 and
-S3 conduct together for a gate delay (0.20 ns at tt, row
-testmode_reset_overlap). Rinj then limits the current from VTEST into VCM
+S3 conduct together for a gate delay (0.18 ns to 0.23 ns over the
+corners, row testmode_reset_overlap). Rinj then limits the current from VTEST into VCM
 to about 0.5 uA, which harms neither the tester nor the IP. A request
 dropped during entry completes the entry and then leaves. A request raised during the exit waits until normal mode,
 where sel holds the code for at least one cycle. The timing diagram is
@@ -443,10 +443,33 @@ gives the figures in the following table.
 4.4 Figures
 ~~~~~~~~~~~
 
-SEARCH_FIGURES
+The search figures of ``signoff run`` come from benches/search.sp, the
+whole circuit with the extracted array and calla_ctrl in Icarus. A fast
+search takes 99 cycles at every corner. It finds the code nearest the
+light at every corner wherever the light lies at least 0.25 unit from a
+threshold, and 7 with 9 uA of light (rows search_code and
+search_full_scale). The lights of 0.65, 3.35, 5.62 and 6.4 uA lie within
+0.2 unit of a threshold, where either neighbour is a fair result. Up to
+7.5 uA the residual stays within 0.5 uA at every corner (row
+search_residual), and every one of 30 mismatch samples at 6.4 uA finds 6
+at tt (row search_residual_mismatch, run at tt only). The model, with a
+comparator offset of +/-9 mV at OUT, gives a worst residual of 0.55 uA
+over a steady light from 0 to 7 uA at every corner. After the search
+OUT rests within 23 mV of VCM less the residual times 200 kOhm (row
+search_rest). That holds the spread of the transimpedance over the
+corners, about 10 mV at ss_cold with 0.5 uA of residual, and the TIA's
+offset.
 
-The fast search at tt with 4.2 uA of light is shown below (the search
-bench at tt, extracted array, ``make plots``).
+With 4.9 uA and a 2 uA peak pulse at 8.4 kHz, beat mode (spacing
+compressed to 2 cycles, so 64 strobes span one period of the pulse) finds
+5 at every corner (row search_beat). Fast mode on the same light finds 4
+at every corner, with a residual of 0.9 uA (stretch row
+search_fast_pulse, which gates nothing and is expected to miss). THD with
+the DC 0.7 unit off the code at CANCEL=5 is at most -97.3 dBc (row
+thd_search, ss_cold with 5.7 uA of DC).
+
+The fast search at tt with 4.2 uA of light is shown below, from the same
+run (``make plots`` redraws it).
 
 .. image:: plots/search_tt.png
 
@@ -463,8 +486,9 @@ where the row has them. The typical value is the tt value nearest the
 limit, or the median of the tt samples for a row run only with mismatch.
 Every SPICE row simulates cancel_array as extracted from its layout
 (capacitance only) and every other block as its schematic netlist, with
-junction areas and estimated wire loads. In the testmode and startup rows,
-calla_ctrl runs as RTL in Icarus inside ngspice, behind kit buffers.
+junction areas and estimated wire loads. In the testmode, startup and
+search rows, calla_ctrl runs as RTL in Icarus inside ngspice, behind kit
+buffers. The comparator rows (cmp_*) simulate search_cmp alone.
 
 .. include:: characteristics.rst
 
@@ -518,10 +542,13 @@ test mode comes from calla_ctrl alone. The sequence at tt is shown below.
 
 .. image:: plots/testmode_tt.png
 
-In ``signoff run``, with the extracted array, the ratio lies from
-0.1989 V/V to 0.2005 V/V over every corner and 30 mismatch samples (row
-test_ratio). S1 and S3 never conduct together (row testmode_overlap). OUT
-returns to within 4.8 mV of VCM 40 us after exit (row
+The tester reads TPAD from 14 us to 19 us after each step of VTEST. In
+``signoff run``, with the extracted array, the ratio lies from 0.1987 V/V
+to 0.2003 V/V over every corner and 30 mismatch samples (row test_ratio).
+S1 and S3 never conduct together in entry and exit (row
+testmode_overlap). A reset taken in a second test mode makes them conduct
+together for 0.18 ns to 0.23 ns (row testmode_reset_overlap). OUT returns
+to within 9.9 mV of its intended value 20 us after exit (row
 testmode_exit_rest).
 
 8 Model
@@ -563,22 +590,22 @@ are given in the following table.
      - Model / transistor noise, CANCEL=3 (pA)
      - Error (dB)
    * - tt
-     - MODEL_TT_ZT
-     - MODEL_TT_POLE
+     - 199.70
+     - 82.1
      - 126.5 / 126.0
      - 0.032
      - 83.09 / 82.74
      - 0.037
    * - ss_cold
-     - MODEL_SS_ZT
-     - MODEL_SS_POLE
+     - 219.07
+     - 66.3
      - 111.5 / 111.1
      - 0.029
      - 73.06 / 72.78
      - 0.034
    * - ff_hot
-     - MODEL_FF_ZT
-     - MODEL_FF_POLE
+     - 177.12
+     - 105.7
      - 143.5 / 142.9
      - 0.038
      - 94.53 / 94.08
@@ -725,15 +752,26 @@ are not drawn, and calla_ctrl's routed layout is the flow's own.
 10 Open items
 -------------
 
-Every binding row, both stretch rows and the three planted faults of
-signoff/calla_sink.toml are met in ``signoff run``, and signoff/pending
-lists nothing open. The points below were not checked.
+Every binding row and the four planted faults of signoff/calla_sink.toml
+are met in ``signoff run``. signoff/pending lists one open item, the
+drawn feedback network (tia_feedback), which has no layout or
+configuration of its own yet, so Rf, Rinj and Cf are still simulated as
+their schematic. Stretch row search_fast_pulse misses, as it is meant
+to, because it shows fast mode on a pulsing light (section 4.4). The
+points below were not checked.
 
 * The analog blocks other than cancel_array are not drawn, so their
   figures rest on estimated wire loads.
 * IBIAS was simulated at 2 uA only, and its noise was not varied.
 * ngspice's ``.noise`` holds no shot noise of switch leakage. The model's
   leakage term (0.035 pA at tt) is the only account of it.
-* A Magic DRC of calla_ctrl's GDS, run once outside the flow, reported 24
-  licon.8a errors. Standard cells checked alone report errors of the same
-  rule. The flow's own KLayout DRC reports none, and no row judges them.
+* The search's mismatch row runs at tt only. The search bench compresses
+  the beat-mode spacing to 2 cycles, so the real spacing of 2^15 cycles is
+  run only in the logic bench and the model.
+* search_cmp kicks OUT by about 10 mV (0.1 pC into the comparator bench's
+  10 pF) at each strobe. It happens only during a search, and no row
+  judges it apart from the search rows.
+* A Magic DRC of the earlier 30-cell calla_ctrl GDS, run once outside the
+  flow, reported 24 licon.8a errors, as standard cells checked alone do.
+  It was not repeated on the present 264-cell layout. The flow's own
+  KLayout DRC reports none, and no row judges them.

@@ -369,5 +369,7 @@ at 23.5 us, so it reads longer than the first runs with static pins.
 
 Signal polarity, unit drain headroom, OUT swing at high resistance, the Rf
 spread over corners, the closed-loop bandwidth at ss_cold, the T-switch with
-the tester pin at either rail, code-change glitches, supply current,
-test-ratio mismatch and the CI time were worked through and found sound.
+the tester pin at either rail, code-change glitches, supply current and
+test-ratio mismatch were worked through and found sound. The CI time was
+found sound before the search was added. It is no longer, as section 10 of
+the datasheet states.

@@ -35,7 +35,9 @@ Steering switches set the supply rejection
    of VDD referred to IN (53.6 dB) at ss_cold and CANCEL=7. Each unit now
    has a low-Vt cascode (W 20 um, L 1 um) with its gate on the gate line,
    which holds the unit drain at VG - VGS in both steering states. The
-   worst figure from 10 Hz to 1 kHz is now 0.30 pA/mV (ff_hot, CANCEL=7).
+   worst figure from 10 Hz to 1 kHz at CANCEL=7 is now 0.30 pA/mV (ff_hot),
+   and the worst of both codes is the TIA's own 0.56 pA/mV at CANCEL=0
+   (ss_cold).
 
 Comparator latch held at its midpoint
    With search_cmp in the top cell, the supply bench read 4.2 uA more than
