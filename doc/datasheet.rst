@@ -15,7 +15,7 @@ binary-weighted, source-degenerated current sink removes up to 7 uA of
 ambient and LED DC in 1 uA steps, so only the pulsatile residual of up to
 2 uA peak reaches Rf. OUT rests at VCM (0.80 V) and moves by -200 kOhm
 times the residual. The input noise from 1 Hz to 20 kHz at full code is
-at most 143.5 pA rms over the corners (row noise, ff_hot, extracted
+at most 142.9 pA rms over the corners (row noise, ff_hot, extracted
 array). The IP runs from 1.71 V to 1.89 V over -20 C to 70 C.
 
 Each of the seven 1 uA units is an nfet_01v8 of 160 um2 above a 400 kOhm
@@ -504,12 +504,15 @@ analysis, so any noise that CLK couples into IN is not in these figures.
 6 Typical curves
 ----------------
 
-Every curve in this datasheet is redrawn by ``make plots`` from a run
-made at the time, at tt except for the model's record at ss_cold.
+Every curve in this datasheet is drawn from a run of the present circuit
+at tt, except the model's record at ss_cold. The main, testmode and search
+curves come from the runs of ``signoff run``, the noise and loop curves
+from ``signoff sim`` runs of the same decks, and ``make plots`` redraws
+them all.
 
 The input noise density and its split by source at CANCEL=0 and 7 are
 shown below. The split needs device names, which extraction loses, so this
-run is on the schematic array (the tt figure is 126.5 pA on both
+run is on the schematic array (the tt figure is 126.0 pA on both
 netlists). At full code the units and the reference leg carry equal
 shares, as findings R1 and R2 of the design review expect.
 
@@ -771,6 +774,10 @@ points below were not checked.
 * search_cmp kicks OUT by about 10 mV (0.1 pC into the comparator bench's
   10 pF) at each strobe. It happens only during a search, and no row
   judges it apart from the search rows.
+* CI (``.ci/run`` on a clean clone) took 38 minutes on this machine's 8
+  cores, above its aim of 30 minutes. Most of it is the co-simulated
+  transients of the testmode (96 runs) and search (66 runs) benches,
+  where every clock edge costs the transient about 30 time steps.
 * A Magic DRC of the earlier 30-cell calla_ctrl GDS, run once outside the
   flow, reported 24 licon.8a errors, as standard cells checked alone do.
   It was not repeated on the present 264-cell layout. The flow's own

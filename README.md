@@ -35,28 +35,53 @@ The figures below come from `signoff run signoff/calla_sink.toml`, in which canc
 | figure | limit | worst | where | array netlist |
 |---|---|---|---|---|
 | unit-to-reference ratio error | at most 3 % | 0.43 % | ss_cold, mismatch | extracted array |
-| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 143.5 pA | ff_hot | extracted array |
-| input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 174.1 pA | ff_hot | extracted array |
-| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -113.0 dBc | ff_hot | extracted array |
-| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.9 dBc | ss_cold | extracted array |
-| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.2 deg | ff_hot | extracted array |
+| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 142.9 pA | ff_hot | extracted array |
+| input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 173.7 pA | ff_hot | extracted array |
+| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.9 dBc | ff_hot | extracted array |
+| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.7 dBc | ss_cold | extracted array |
+| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.1 deg | ff_hot | extracted array |
 | TIA phase margin in test mode, tester on TPAD | at least 55 deg | 75.8 deg | ff_hot | extracted array |
 | closed-loop bandwidth | at least 40 kHz | 66.3 kHz | ss_cold | extracted array |
 | test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot | extracted array |
-| supply current, ISINK and IBIAS included | at most 160 uA | 89.7 uA | tt | extracted array |
+| supply current, ISINK and IBIAS included | at most 160 uA | 90.2 uA | tt | extracted array |
 | residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | extracted array |
 | residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | extracted array |
-| output offset, CANCEL=7 with 7 uA | within 100 mV | -4.4 mV | ss_cold | extracted array |
-| output offset from an operating point | within 100 mV | -6.8 mV | ss_cold, mismatch | extracted array |
+| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.3 mV | ss_cold | extracted array |
+| output offset from an operating point | within 100 mV | -9.2 mV | ss_cold, mismatch | extracted array |
 | VDD - VG left to the host's ISINK source | at least 0.5 V | 0.570 V | ss_cold, mismatch | extracted array |
 | VCM span with transimpedance within 1 % | at least +/-50 mV | +/-280 mV | ff_hot | extracted array |
 | start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.032 ms | ss_cold | extracted array |
-| test-mode ratio, entered through calla_ctrl from code 7 | 0.196 to 0.204 V/V | 0.1989 V/V | ss_cold, mismatch | extracted array |
+| test-mode ratio, entered through calla_ctrl from code 7 | 0.196 to 0.204 V/V | 0.1987 V/V | ss_cold, mismatch | extracted array |
 | time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | extracted array |
-| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.003 dB | ff_hot | model, extracted array |
+| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.038 dB | ff_hot | model, extracted array |
 | model dynamic range on a PPG record (stretch) | at least 78 dB | 79.9 dB | ff_hot | model, extracted array |
 | calla_ctrl logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL |
-| calla_ctrl route violations, and setup and hold slack with a 5 % derate | no violation, no negative slack | 0 violations, 747.3 ns setup, 0.207 ns hold | slow and fast Liberty | routed |
+| calla_ctrl route violations, and setup and hold slack with a 5 % derate | no violation, no negative slack | 0 violations, 744.3 ns setup, 0.210 ns hold | slow and fast Liberty | routed |
+
+The project's own rows for the search, the comparator, supply rejection and the model are given in the following table, from the same run.
+
+| figure | limit | worst | where | netlist |
+|---|---|---|---|---|
+| search residual, fast mode, steady light from 0 to 7.5 uA | within 0.7 uA | 0.5 uA | every corner, 7.5 uA | extracted array |
+| search residual with mismatch, 6.4 uA | within 0.7 uA | 0.4 uA, code 6 in every sample | tt, 30 samples | extracted array |
+| found code against the nearest code, at least 0.25 unit from a threshold | equal | equal | every corner | extracted array |
+| found code with 9 uA of light | 7 | 7 | every corner | extracted array |
+| OUT after the search, less its intended value | within 100 mV | -22.2 mV | ss_cold, 7.5 uA | extracted array |
+| beat-mode code, 4.9 uA with a 2 uA peak pulse, spacing compressed to 2 cycles | 5 | 5 | every corner | extracted array |
+| fast-mode code on the same light (stretch, shown to miss) | 5 | 4 | every corner | extracted array |
+| THD with the DC 0.7 unit off the code, CANCEL=5 | at most -60 dBc | -97.3 dBc | ss_cold | extracted array |
+| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7 | at most 2 pA/mV | 0.56 pA/mV | ss_cold, CANCEL=0 | extracted array |
+| comparator offset sigma | at most 3 mV | 2.11 mV | ff_hot, 30 samples | search_cmp alone |
+| comparator decision at 1 mV | at most 200 ns | 81.0 ns | ss_cold | search_cmp alone |
+| comparator idle current | at most 1 nA | 0.036 nA | ff_hot | search_cmp alone |
+| S1 and S3 together after a reset in test mode | at most 1 ns | 0.23 ns | ss_cold | extracted array |
+| model against transistor noise, CANCEL=3 | within 1.5 dB | 0.041 dB | ff_hot | model, extracted array |
+| model against transistor noise, 0.5 Hz to 10 Hz | within 1.5 dB | 0.130 dB | ff_hot | model, extracted array |
+| model dynamic range with the host's ISINK allowance (stretch) | at least 78 dB | 78.2 dB | ff_hot | model, extracted array |
+
+The fast search at tt finds code 4 for 4.2 uA of light in 99 us. The plot is drawn by tools/plot_search.py from the search bench's tt run in `signoff run`, and `make plots` redraws it.
+
+![search bench at tt](doc/plots/search_tt.png)
 
 The main bench at tt shows OUT following the residual with the 7 uA of DC cancelled. The plot is made by `make plots` (tools/plot_main.py) from a run of the main bench at tt on the same netlists.
 
@@ -64,7 +89,7 @@ The main bench at tt shows OUT following the residual with the 7 uA of DC cancel
 
 `signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
 
-`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. Its three planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), one Rf unit drawn 10 % short (row main_gain_typ, 194.8 kOhm) and a controller that closes the series gate on the edge that opens the shunt (row logic_bench). `signoff/pending`, which CI prints, lists nothing open.
+`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists one open item of the project's own, the drawn feedback network (tia_feedback), which has no layout or configuration yet. Its four planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), one Rf unit drawn 10 % short (row main_gain_typ), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
 
 ### 1.1 Array layout
 
@@ -94,7 +119,7 @@ The benches hold the IP to the conditions in the following table.
 | IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance in the bench |
 | SEL, HALF, STROBE, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode, startup and search benches; VDD-referred logic levels through 1 kOhm in the others, with HALF and STROBE low |
 | CMP | read by a kit buffer (sky130_fd_sc_hd__buf_1) in every bench, and by calla_ctrl behind it where calla_ctrl runs |
-| CLK, RST_N, CODE, TEST_REQ, SEARCH, BEAT | host levels with 5 ns edges through 1 kOhm and 0.2 pF into kit input buffers; CLK at 1 MHz |
+| CLK, RST_N, CODE, TEST_REQ, SEARCH, BEAT | host levels with 5 ns edges through 1 kOhm and 0.2 pF into kit input buffers; CLK at 1 MHz, stopped after 200 cycles in the start-up bench once the code has reached SEL |
 | search spacing | calla_ctrl is compiled with SPACING = 2 cycles in place of 2^15 for the search bench, with an 8.4 kHz pulse in beat mode |
 
 The noise bench adds the host's 0.7 pA/rtHz to ISINK through a noiseless source and reports the IP's own figure without it (row noise) and with it (row noise_host).
