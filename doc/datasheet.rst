@@ -756,10 +756,10 @@ are not drawn, and calla_ctrl's routed layout is the flow's own.
 -------------
 
 Every binding row and the four planted faults of signoff/calla_sink.toml
-are met in ``signoff run``. signoff/pending lists one open item, the
-drawn feedback network (tia_feedback), which has no layout or
-configuration of its own yet, so Rf, Rinj and Cf are still simulated as
-their schematic. Stretch row search_fast_pulse misses, as it is meant
+are met in ``signoff run``. signoff/pending lists two open items. The
+drawn feedback network (tia_feedback) has no layout or configuration of
+its own yet, so Rf, Rinj and Cf are still simulated as their schematic,
+and the CI time (ci_time) is above its aim, as stated below. Stretch row search_fast_pulse misses, as it is meant
 to, because it shows fast mode on a pulsing light (section 4.4). The
 points below were not checked.
 
