@@ -4,6 +4,7 @@ calla-sink leak bench
 * ------------------------------------------------------------------
 
 .param vdd=1.8
+.include ../spice/tia_feedback.spice
 .include ../spice/test_mux.spice
 
 * ---------------------------------------------------------------- supplies
@@ -23,7 +24,8 @@ rtout       tout_drive    tout    1k
 vtest_lo    vtest_lo  0  0
 vin_lo      in_lo     0  0.8
 vout_lo     out_lo    0  0.8
-xmux_lo     vtest_lo in_lo out_lo tpad_lo vcm tser tshunt tout vdd vss  test_mux
+xfb_lo      in_lo out_lo vtest_lo inject_lo vss                      tia_feedback
+xmux_lo     inject_lo in_lo out_lo tpad_lo vcm tser tshunt tout vdd vss  test_mux
 ctester_lo  tpad_lo   0  100p
 rtester_lo  tpad_lo   0  10meg
 
@@ -31,7 +33,8 @@ rtester_lo  tpad_lo   0  10meg
 vtest_hi    vtest_hi  0  {vdd}
 vin_hi      in_hi     0  0.8
 vout_hi     out_hi    0  0.8
-xmux_hi     vtest_hi in_hi out_hi tpad_hi vcm tser tshunt tout vdd vss  test_mux
+xfb_hi      in_hi out_hi vtest_hi inject_hi vss                      tia_feedback
+xmux_hi     inject_hi in_hi out_hi tpad_hi vcm tser tshunt tout vdd vss  test_mux
 ctester_hi  tpad_hi   0  100p
 rtester_hi  tpad_hi   0  10meg
 

@@ -19,8 +19,8 @@ xsteer   d0 d1 d2 d3 d4 d5 d6 d7 in vdd sel0 sel1 sel2 half
 +        isink vdd vss                              cancel_steer
 xbias    ibias pbias ncas vdd vss                   bias_mirror
 xamp     vcm in amp_out pbias vdd vss               tia_opamp
-xfb      in out vss                                 tia_feedback
-xmux     vtest in out tpad vcm tser tshunt tout
+xfb      in out vtest inject vss                    tia_feedback
+xmux     inject in out tpad vcm tser tshunt tout
 +        vdd vss                                    test_mux
 xcmp     out vcm strobe cmp vdd vss                 search_cmp
 cw_in     in     vss  80f
@@ -38,6 +38,7 @@ cw_d6     d6     vss  10f
 cw_d7     d7     vss  10f
 cw_vcm    vcm    vss  40f
 cw_tpad   tpad   vss  20f
+cw_inject inject vss  20f
 
 * ---------------------------------------------------------------- loop break
 * The 2 pF load and the feedback network sit on the OUT side

@@ -34,13 +34,13 @@ xsteer  d0 d1 d2 d3 d4 d5 d6 d7 in vdd sel0 sel1 sel2 half
 * transimpedance amplifier
 xbias   ibias pbias ncas vdd vss                  bias_mirror
 xamp    vcm inn out pbias vdd vss                 tia_opamp
-xfb     in out vss                                tia_feedback
+xfb     in out vtest inject vss                   tia_feedback
 
 * search comparator, idle unless strobed
 xcmp    out vcm strobe cmp vdd vss                search_cmp
 
 * test path
-xmux    vtest in out tpad vcm tser tshunt tout
+xmux    inject in out tpad vcm tser tshunt tout
 +       vdd vss                                   test_mux
 
 * wire estimates between blocks
@@ -60,5 +60,6 @@ cw_d6     d6     vss  10f
 cw_d7     d7     vss  10f
 cw_vcm    vcm    vss  40f
 cw_tpad   tpad   vss  20f
+cw_inject inject vss  20f
 
 .ends calla_core

@@ -2,30 +2,7 @@
 * test_mux.spice  test injection T-switch and pad switch
 * ------------------------------------------------------------------
 
-.subckt test_mux vtest in out tpad vcm tser tshunt tout vdd vss
-
-* ---------------------------------------------------------------- injection resistor
-* Twenty whole units of the shared 50 kOhm res_high_po, so Rf/Rinj = 4/20
-xrinj1   vtest  rinj1   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj2   rinj1  rinj2   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj3   rinj2  rinj3   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj4   rinj3  rinj4   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj5   rinj4  rinj5   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj6   rinj5  rinj6   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj7   rinj6  rinj7   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj8   rinj7  rinj8   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj9   rinj8  rinj9   vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj10  rinj9  rinj10  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj11  rinj10 rinj11  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj12  rinj11 rinj12  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj13  rinj12 rinj13  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj14  rinj13 rinj14  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj15  rinj14 rinj15  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj16  rinj15 rinj16  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj17  rinj16 rinj17  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj18  rinj17 rinj18  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj19  rinj18 rinj19  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
-xrinj20  rinj19 inject  vss  sky130_fd_pr__res_high_po  w=0.69  l=104.9
+.subckt test_mux inject in out tpad vcm tser tshunt tout vdd vss
 
 * ---------------------------------------------------------------- T-switch
 * Low-Vt transmission gates are used because at VCM, with body effect, the
@@ -60,7 +37,6 @@ xiton  tout_b    tout    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0
 xitop  tout_b    tout    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 
 * ---------------------------------------------------------------- wiring
-cw_inject   inject    vss  20f  $ wire estimate
 cw_middle   middle    vss  5f   $ wire estimate
 cw_padside  padside   vss  10f  $ wire estimate
 cw_tser_b   tser_b    vss  10f  $ wire estimate
