@@ -16,7 +16,7 @@ SIM     := signoff sim $(CONFIG)
 COSIM   := build/cosim/calla_ctrl.vvp
 COSIM_SEARCH := build/cosim/calla_ctrl_spacing2.vvp
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid
 
 all: typ
 
@@ -68,6 +68,7 @@ psrr: install gds
 
 gds: install
 	$(PYTHON) layout/cancel_array.py
+	$(PYTHON) layout/tia_feedback.py
 
 # calla_ctrl for ngspice's d_cosim: as built for the testmode and startup
 # benches, and with the beat-mode spacing cut to 2 cycles for the search
@@ -86,6 +87,11 @@ array: gds
 	signoff run signoff/cancel_array.toml
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
+
+feedback: gds
+	signoff run signoff/tia_feedback.toml
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_layout.py build/gds/tia_feedback.gds doc/plots/tia_feedback.png
 
 # the model bench at one corner, with its parameters and figures kept in build/model
 model: install gds
@@ -138,6 +144,7 @@ plots: install gds cosim
 	$(SIM) search --corner tt --samples 0 --at light=4.2 --at tone=0 --at beat=0 --out $(PLOTS)/search
 	$(PYTHON) tools/plot_search.py $(PLOTS)/search/spec/search/tt_beat_0.0_light_4.2_tone_0.0 doc/plots/search_tt.png
 	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
+	$(PYTHON) tools/plot_layout.py build/gds/tia_feedback.gds doc/plots/tia_feedback.png
 	$(MAKE) model CORNER=ss_cold
 
 clean:
@@ -171,3 +178,9 @@ centroid: install
 	$(SIM) gradient --corner tt --out build/centroid
 	$(PYTHON) -m calla.gradient build/centroid/spec/gradient/tt layout/cancel_array.py \
 	  --vt $(CENTROID_VT) --rss $(CENTROID_RSS)
+
+# 0.01 % per um is an assumed sheet-resistance gradient, not a measured one
+FEEDBACK_RS := 0.01 0.01
+
+feedback_centroid: install
+	$(PYTHON) -m calla.feedback_gradient layout/tia_feedback.py --rs $(FEEDBACK_RS)

@@ -71,6 +71,21 @@ def test_split_groups_devices_by_block():
     assert total == pytest.approx(math.sqrt(4 + 1 + 0.25) * 1e-13 * band, rel=1e-9)
 
 
+def test_split_charges_the_whole_feedback_block_to_rf():
+    # Rinj sits in the feedback block, and the extracted block has no
+    # instance names, so every resistor of xfb is charged to rf
+    white = np.full_like(FREQUENCY, 1e-13)
+    plot = plot_of({
+        "r.xdut.xcore.xfb.xr4.rbody": white,
+        "r.xdut.xcore.xfb.x17.rbody": 3 * white,
+        "m.xdut.xcore.xmux.xs2n.msky130_fd_pr__nfet_01v8_lvt": 2 * white,
+    })
+    _, groups = noise.split(plot)
+    band = math.sqrt(20e3 - 1)
+    assert groups["rf"] == pytest.approx(math.sqrt(10) * 1e-13 * band, rel=1e-9)
+    assert groups["switches"] == pytest.approx(2e-13 * band, rel=1e-9)
+
+
 def test_split_separates_flicker_from_thermal():
     thermal = np.full_like(FREQUENCY, 1e-13)
     flicker = np.sqrt(1e-24 / FREQUENCY)

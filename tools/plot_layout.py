@@ -28,6 +28,8 @@ LAYERS = [
     ("metal1",    68,    20,   "#1f77b4",  0.45),
     ("metal2",    69,    20,   "#ff7f0e",  0.55),
     ("metal3",    70,    20,   "#7f7f7f",  0.55),
+    ("mim",       89,    44,   "#17becf",  0.35),
+    ("metal4",    71,    20,   "#bcbd22",  0.30),
 ]
 
 
@@ -40,6 +42,8 @@ def main():
     handles = []
     for name, layer, datatype, colour, alpha in LAYERS:
         polygons = top.get_polygons(layer=layer, datatype=datatype)
+        if not polygons:
+            continue
         axis.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour, edgecolors="none",
                                            alpha=alpha))
         handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
