@@ -128,7 +128,8 @@ characteristics: install
 
 # Each curve of the datasheet, redrawn from a run made here at tt, and the
 # model's record at ss_cold. The noise split needs device names, so that
-# run is on the schematic array.
+# run is on the schematic. The search rows that expect other lights miss
+# on the one light drawn here, so that run goes on past its exit code.
 PLOTS := build/plots
 
 plots: install gds cosim
@@ -141,7 +142,7 @@ plots: install gds cosim
 	$(PYTHON) tools/plot_loop.py $(PLOTS)/loop/spec/loop/tt_cancel_0.0_testmode_0.0 $(PLOTS)/loop/spec/loop/tt_cancel_7.0_testmode_0.0 doc/plots/loop_tt.png
 	$(SIM) testmode --corner tt --samples 0 --out $(PLOTS)/testmode
 	$(PYTHON) tools/plot_testmode.py $(PLOTS)/testmode/spec/testmode/tt doc/plots/testmode_tt.png
-	$(SIM) search --corner tt --samples 0 --at light=4.2 --at tone=0 --at beat=0 --out $(PLOTS)/search
+	-$(SIM) search --corner tt --samples 0 --at light=4.2 --at tone=0 --at beat=0 --out $(PLOTS)/search
 	$(PYTHON) tools/plot_search.py $(PLOTS)/search/spec/search/tt_beat_0.0_light_4.2_tone_0.0 doc/plots/search_tt.png
 	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
 	$(PYTHON) tools/plot_layout.py build/gds/tia_feedback.gds doc/plots/tia_feedback.png
@@ -164,6 +165,7 @@ crossings: install gds cosim
 	-$(CROSS) startup  --corner $(CROSSINGS) --out build/crossings/startup
 	-$(CROSS) main     --corner $(CROSSINGS) --out build/crossings/main
 	-$(CROSS) vcm      --corner $(CROSSINGS) --at cancel=0,7 --out build/crossings/vcm
+	-signoff sim -j 4 review/crossings_feedback.toml feedback --corner $(CROSSINGS) --out build/crossings/feedback
 
 loopcheck: install gds
 	$(SIM) loop_out --corner tt --at cancel=0,7

@@ -10,12 +10,14 @@ R0 * (1 + (GX * x + GY * y) / 100) at its position in um, and the error of
 Rf/Rinj against its nominal 4/20 is worked out exactly, not to first order.
 """
 import argparse
-import importlib.util
 import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from calla import placement
+from calla.placement import PlacementError
 
 RF_UNITS = 4
 RINJ_UNITS = 20
@@ -23,10 +25,6 @@ NOMINAL_RATIO = RF_UNITS / RINJ_UNITS
 
 KINDS = ("rf", "rinj")
 INDICES = {"rf": range(1, RF_UNITS + 1), "rinj": range(1, RINJ_UNITS + 1), "dummy": range(0, 2)}
-
-
-class PlacementError(ValueError):
-    """The placement table or pitch is missing or garbled."""
 
 
 @dataclass(frozen=True)
@@ -64,31 +62,11 @@ def kind_of(name):
 
 def read_placement(entries):
     """Cells from a table of (name, row, column), checked for form and overlap."""
-    if isinstance(entries, (str, bytes)) or not hasattr(entries, "__iter__"):
-        raise PlacementError("placement must be a list of (name, row, column)")
-    cells = []
-    for entry in entries:
-        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
-            raise PlacementError(f"entry {entry!r} is not (name, row, column)")
-        name, row, column = entry
-        kind_of(name)
-        for value in (row, column):
-            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-                raise PlacementError(f"cell {name}: row and column must be whole numbers from 0")
-        cells.append(Cell(name, row, column))
-
-    names = [cell.name for cell in cells]
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise PlacementError(f"cells placed more than once: {', '.join(twice)}")
-    sites = [(cell.row, cell.column) for cell in cells]
-    shared = sorted({site for site in sites if sites.count(site) > 1})
-    if shared:
-        raise PlacementError(f"sites holding two cells: {shared}")
+    cells = tuple(Cell(*entry) for entry in placement.read_entries(entries, kind_of))
     for kind in KINDS:
         if not any(cell.kind == kind for cell in cells):
             raise PlacementError(f"placement holds no {kind} unit")
-    return tuple(cells)
+    return cells
 
 
 def read_pitch(value):
@@ -104,16 +82,8 @@ def read_pitch(value):
 
 def load_layout(path):
     """(cells, pitch) from the PLACEMENT and PITCH of a layout script, which is imported, not run."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlacementError(f"{path}: no such file")
-    spec = importlib.util.spec_from_file_location(f"layout_{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    for name in ("PLACEMENT", "PITCH"):
-        if not hasattr(module, name):
-            raise PlacementError(f"{path}: defines no {name}")
-    return read_placement(module.PLACEMENT), read_pitch(module.PITCH)
+    values = placement.layout_values(path, ["PLACEMENT", "PITCH"])
+    return read_placement(values["PLACEMENT"]), read_pitch(values["PITCH"])
 
 
 def kind_counts(cells):
@@ -157,21 +127,12 @@ def centroid_offset(cells):
 # ---------------------------------------------------------------- neighbours
 def unflanked(cells):
     """Rf and Rinj units without a cell on each side in their row."""
-    sites = {(cell.row, cell.column) for cell in cells}
-    return [cell.name for cell in cells
-            if cell.kind != "dummy"
-            and not ((cell.row, cell.column - 1) in sites and (cell.row, cell.column + 1) in sites)]
+    return placement.unflanked(cells, lambda cell: cell.kind != "dummy")
 
 
 def active_row_ends(cells):
     """Cells at the end of a row that are not dummies."""
-    ends = []
-    for row in sorted({cell.row for cell in cells}):
-        members = sorted((cell for cell in cells if cell.row == row), key=lambda cell: cell.column)
-        for cell in {members[0], members[-1]}:
-            if cell.kind != "dummy":
-                ends.append(cell.name)
-    return sorted(ends)
+    return placement.active_row_ends(cells, lambda cell: cell.kind != "dummy")
 
 
 # ---------------------------------------------------------------- ratio

@@ -21,12 +21,14 @@ of e_u over its units. For a linear gradient this is the gradient times
 the offset of the group's centroid from the reference leg's.
 """
 import argparse
-import importlib.util
 import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from calla import placement
+from calla.placement import PlacementError
 
 BITS = ("bit2", "bit1", "bit0")
 GROUPS = ("ref",) + BITS
@@ -36,10 +38,6 @@ COUNTS = {"ref": 7, "bit2": 4, "bit1": 2, "bit0": 1}
 UNIT_GROUP = {0: "bit0", 1: "bit1", 2: "bit1", 3: "bit2", 4: "bit2", 5: "bit2", 6: "bit2"}
 
 PROBE_TOLERANCE_PCT = 0.01
-
-
-class PlacementError(ValueError):
-    """The placement table is missing or garbled."""
 
 
 class SensitivityError(ValueError):
@@ -89,43 +87,15 @@ def group_of(name):
 
 def read_placement(entries):
     """Cells from a table of (name, row, column), checked for form and overlap."""
-    if isinstance(entries, (str, bytes)) or not hasattr(entries, "__iter__"):
-        raise PlacementError("placement must be a list of (name, row, column)")
-    cells = []
-    for entry in entries:
-        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
-            raise PlacementError(f"entry {entry!r} is not (name, row, column)")
-        name, row, column = entry
-        group_of(name)
-        for value in (row, column):
-            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-                raise PlacementError(f"cell {name}: row and column must be whole numbers from 0")
-        cells.append(Cell(name, row, column))
-
-    names = [cell.name for cell in cells]
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise PlacementError(f"cells placed more than once: {', '.join(twice)}")
-    sites = [(cell.row, cell.column) for cell in cells]
-    shared = sorted({site for site in sites if sites.count(site) > 1})
-    if shared:
-        raise PlacementError(f"sites holding two cells: {shared}")
+    cells = tuple(Cell(*entry) for entry in placement.read_entries(entries, group_of))
     if not any(cell.group == "ref" for cell in cells):
         raise PlacementError("placement holds no reference cell")
-    return tuple(cells)
+    return cells
 
 
 def load_placement(path):
     """Cells from the PLACEMENT table of a layout script, which is imported, not run."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlacementError(f"{path}: no such file")
-    spec = importlib.util.spec_from_file_location(f"placement_{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    if not hasattr(module, "PLACEMENT"):
-        raise PlacementError(f"{path}: defines no PLACEMENT table")
-    return read_placement(module.PLACEMENT)
+    return read_placement(placement.layout_values(path, ["PLACEMENT"])["PLACEMENT"])
 
 
 def group_counts(cells):
@@ -179,21 +149,12 @@ def centroid_spread(cells, pitch=(1.0, 1.0)):
 # ---------------------------------------------------------------- neighbours
 def unflanked(cells):
     """Active cells without a cell on each side in their row."""
-    sites = {(cell.row, cell.column) for cell in cells}
-    return [cell.name for cell in cells
-            if cell.group != "dummy"
-            and not ((cell.row, cell.column - 1) in sites and (cell.row, cell.column + 1) in sites)]
+    return placement.unflanked(cells, lambda cell: cell.group != "dummy")
 
 
 def active_row_ends(cells):
     """Cells at the end of a row that are not dummies."""
-    ends = []
-    for row in sorted({cell.row for cell in cells}):
-        members = sorted((cell for cell in cells if cell.row == row), key=lambda cell: cell.column)
-        for cell in {members[0], members[-1]}:
-            if cell.group != "dummy":
-                ends.append(cell.name)
-    return sorted(ends)
+    return placement.active_row_ends(cells, lambda cell: cell.group != "dummy")
 
 
 # ---------------------------------------------------------------- errors

@@ -15,8 +15,9 @@ binary-weighted, source-degenerated current sink removes up to 7 uA of
 ambient and LED DC in 1 uA steps, so only the pulsatile residual of up to
 2 uA peak reaches Rf. OUT rests at VCM (0.80 V) and moves by -200 kOhm
 times the residual. The input noise from 1 Hz to 20 kHz at full code is
-at most 142.9 pA rms over the corners (row noise, ff_hot, extracted
-array). The IP runs from 1.71 V to 1.89 V over -20 C to 70 C.
+at most 142.9 pA rms over the corners (row noise, ff_hot, array and
+feedback network extracted). The IP runs from 1.71 V to 1.89 V over
+-20 C to 70 C.
 
 Each of the seven 1 uA units is an nfet_01v8 of 160 um2 above a 400 kOhm
 res_high_po source resistor (Rss). Degeneration divides the unit's MOS
@@ -47,12 +48,14 @@ The IP contains the following blocks.
    * - tia_opamp
      - two-stage Miller op-amp with a low-Vt PMOS input pair
    * - tia_feedback
-     - Rf of four 50 kOhm res_high_po units, Cf of 10 pF in cap_mim_m3_1
+     - Rf of four 50 kOhm res_high_po units, Cf of 10 pF in cap_mim_m3_1,
+       and the 1 MOhm test injection resistor Rinj of twenty units of the
+       same kind, drawn in one row with Rf
    * - bias_mirror
      - cascode mirror from IBIAS for the op-amp, with a start-up path
    * - test_mux
-     - T-switch (S1, S2, shunt S3) that injects VTEST through a 1 MOhm
-       res_high_po of the Rf unit, and the TOUT gate to TPAD
+     - T-switch (S1, S2, shunt S3) that passes the current of Rinj from
+       VTEST into IN, and the TOUT gate to TPAD
    * - half_unit
      - half a unit, the unit's nfet above 17 Rss segments on the shared
        gate line, switched in during a search
@@ -67,12 +70,12 @@ The block diagram is shown below.
 
 ::
 
-   photodiode               tia_feedback (Rf 200 kOhm || Cf 10 pF)
+   photodiode               tia_feedback (Rf 200 kOhm || Cf 10 pF, Rinj 1 MOhm)
    30 pF || 1 GOhm     +-------------[ Rf || Cf ]--------------+
    Iph --------------->| IN                                    |
                        +--------------(-) tia_opamp -----------+---> OUT
                        |        VCM --(+)      ^ pbias         |
-   VTEST --[Rinj]--[T]-+  test_mux             |     test_mux -+---> TPAD
+   VTEST --[Rinj]--[T]-+  T: test_mux          |     test_mux -+---> TPAD
                        |                  bias_mirror <-- IBIAS
                        +<-- cancel_steer <-- d0..d6 -- cancel_array
                        |     ^ SEL[2:0]    ^ d7          ^ VG
@@ -106,8 +109,8 @@ provide, as the benches apply it.
      - in
      - 0.80 V reference from a source of 50 Ohm, as simulated. It returns
        the photocurrent (7 uA at full code). The residual transimpedance
-       stays within 1 % of its 0.80 V value over at least +/-280 mV of VCM
-       (row vcm_range, ff_hot, extracted array).
+       stays within 1 % of its 0.80 V value over at least +/-270 mV of VCM
+       (row vcm_range, ff_hot, array and feedback network extracted).
    * - ISINK
      - in
      - 7 uA sourced from VDD into the reference leg. The pin sits at least
@@ -444,7 +447,8 @@ gives the figures in the following table.
 ~~~~~~~~~~~
 
 The search figures of ``signoff run`` come from benches/search.sp, the
-whole circuit with the extracted array and calla_ctrl in Icarus. A fast
+whole circuit with the array and the feedback network extracted and
+calla_ctrl in Icarus. A fast
 search takes 99 cycles at every corner. It finds the code nearest the
 light at every corner wherever the light lies at least 0.25 unit from a
 threshold, and 7 with 9 uA of light (rows search_code and
@@ -468,8 +472,8 @@ search_fast_pulse, which gates nothing and is expected to miss). THD with
 the DC 0.7 unit off the code at CANCEL=5 is at most -97.3 dBc (row
 thd_search, ss_cold with 5.7 uA of DC).
 
-The fast search at tt with 4.2 uA of light is shown below, from the same
-run (``make plots`` redraws it).
+The fast search at tt with 4.2 uA of light is shown below, from a
+``signoff sim`` run of the same bench that ``make plots`` makes.
 
 .. image:: plots/search_tt.png
 
@@ -484,9 +488,11 @@ maximum are taken over the corners tt, ss_cold and ff_hot, over the
 conditions that the row names, and over 30 fixed-seed mismatch samples
 where the row has them. The typical value is the tt value nearest the
 limit, or the median of the tt samples for a row run only with mismatch.
-Every SPICE row simulates cancel_array as extracted from its layout
-(capacitance only) and every other block as its schematic netlist, with
-junction areas and estimated wire loads. In the testmode, startup and
+Every SPICE row simulates cancel_array and tia_feedback as extracted from
+their layouts (capacitance only) and every other block as its schematic
+netlist, with junction areas and estimated wire loads. The ratio bench
+holds cancel_array alone, and the leakage bench holds test_mux with
+tia_feedback. In the testmode, startup and
 search rows, calla_ctrl runs as RTL in Icarus inside ngspice, behind kit
 buffers. The comparator rows (cmp_*) simulate search_cmp alone.
 
@@ -496,6 +502,10 @@ The drawn array also has its own sign-off, ``signoff run
 signoff/cancel_array.toml``, which ended SIGNOFF PASS with no DRC error,
 an LVS match of 153 devices and 9 ports, and a worst ratio error of
 0.434 % at ss_cold on the extracted netlist.
+The drawn feedback network has its own sign-off too, ``signoff run
+signoff/tia_feedback.toml``, which ended SIGNOFF PASS with no DRC error,
+an LVS match of 25 devices and 5 ports, and Rf/Rinj from 0.1996 V/V to
+0.2005 V/V on the extracted netlist (section 9).
 
 The noise figures come from ``.noise``. In normal mode the controller's
 outputs are static and only CLK toggles. ngspice has no periodic noise
@@ -504,27 +514,29 @@ analysis, so any noise that CLK couples into IN is not in these figures.
 6 Typical curves
 ----------------
 
-Every curve in this datasheet is drawn from a run of the present circuit
-at tt, except the model's record at ss_cold. The main, testmode and search
-curves come from the runs of ``signoff run``, the noise and loop curves
-from ``signoff sim`` runs of the same decks, and ``make plots`` redraws
-them all.
+Every curve in this datasheet is drawn by ``make plots`` from a
+``signoff sim`` run of the present circuit at tt, with the array and the
+feedback network extracted, except the noise split (on the schematic, as
+below) and the model's record at ss_cold.
 
 The input noise density and its split by source at CANCEL=0 and 7 are
 shown below. The split needs device names, which extraction loses, so this
-run is on the schematic array (the tt figure is 126.0 pA on both
-netlists). At full code the units and the reference leg carry equal
+run is on the schematic netlist of every block (the tt figure is 126.0 pA
+on both netlists). Rf's term holds every resistor of tia_feedback, Rinj's
+included, which adds nothing at IN in normal mode. At full code the units and the reference leg carry equal
 shares, as findings R1 and R2 of the design review expect.
 
 .. image:: plots/noise_tt.png
 
 The TIA loop gain and phase at CANCEL=0 and 7 are shown below, by Tian's
-two injections at the op-amp's inverting input, with the extracted array.
+two injections at the op-amp's inverting input, with the array and the
+feedback network extracted.
 
 .. image:: plots/loop_tt.png
 
 The main transient with 7 uA of DC cancelled at CANCEL=7 and a 1 kHz
-residual of 2 uA peak is shown below, with the extracted array.
+residual of 2 uA peak is shown below, with the array and the feedback
+network extracted.
 
 .. image:: plots/main_tt.png
 
@@ -535,7 +547,11 @@ In test mode the tester drives VTEST to VCM + 0.5 V and VCM - 0.5 V. The
 current through the 1 MOhm injection resistor flows into IN, and the TIA
 output reaches TPAD. The tester reads -dV(TPAD)/dV(VTEST), which is
 Rf/Rinj = 0.2 V/V. Rinj is made of twenty units of the res_high_po cell
-that Rf uses, so the ratio tracks process and temperature.
+that Rf uses, drawn in the same row with the same centroid (section 9),
+so the ratio tracks process, temperature and linear gradients. The drawn
+network alone gives Rf/Rinj from 0.1996 V/V to 0.2005 V/V over every
+corner and 30 mismatch samples on its extraction (``signoff run
+signoff/tia_feedback.toml``, row test_ratio).
 
 The testmode bench runs the production sequence through calla_ctrl. It
 starts in normal mode at CANCEL=7 with 7 uA of light, then switches the
@@ -546,8 +562,9 @@ test mode comes from calla_ctrl alone. The sequence at tt is shown below.
 .. image:: plots/testmode_tt.png
 
 The tester reads TPAD from 14 us to 19 us after each step of VTEST. In
-``signoff run``, with the extracted array, the ratio lies from 0.1987 V/V
-to 0.2003 V/V over every corner and 30 mismatch samples (row test_ratio).
+``signoff run``, with the array and the feedback network extracted, the
+ratio lies from 0.1983 V/V to 0.2001 V/V over every corner and 30
+mismatch samples (row test_ratio).
 S1 and S3 never conduct together in entry and exit (row
 testmode_overlap). A reset taken in a second test mode makes them conduct
 together for 0.18 ns to 0.23 ns (row testmode_reset_overlap). OUT returns
@@ -594,24 +611,24 @@ are given in the following table.
      - Error (dB)
    * - tt
      - 199.70
-     - 82.1
+     - 78.7
      - 126.5 / 126.0
      - 0.032
-     - 83.09 / 82.74
+     - 83.11 / 82.76
      - 0.037
    * - ss_cold
      - 219.07
-     - 66.3
+     - 63.9
      - 111.5 / 111.1
      - 0.029
-     - 73.06 / 72.78
+     - 73.08 / 72.80
      - 0.034
    * - ff_hot
      - 177.12
-     - 105.7
+     - 100.6
      - 143.5 / 142.9
      - 0.038
-     - 94.53 / 94.08
+     - 94.55 / 94.10
      - 0.041
 
 The input noise over the pulse band, 0.5 Hz to 10 Hz, is the figure that a
@@ -700,12 +717,13 @@ The worst record is the one at code 7, shown below at ss_cold.
 
 .. image:: plots/model_ppg.png
 
-A planted fault draws one Rf unit 10 % short (tests/faults/rf_unit_short.patch).
-In the model bench run at tt on a patched copy (``signoff sim``, extracted
-array), the model's transimpedance falls from 199.70 kOhm
-to 194.76 kOhm and its gain error moves from -0.152 % to -2.622 %, while
-its noise moves from 126.50 pA to 126.88 pA. In ``signoff run``, row
-main_gain_typ catches the fault at 194.79 kOhm.
+A planted fault draws every segment of the feedback row 10 % short
+(tests/faults/feedback_row_short.patch), which lowers Rf by 10 % and
+leaves Rf/Rinj as it is. In the model bench run at tt on a patched copy
+(``signoff sim``, array and feedback network extracted), the model's
+transimpedance falls from 199.70 kOhm to 179.94 kOhm and its gain error
+moves from -0.152 % to -10.03 %, while its noise moves from 126.51 pA to
+128.21 pA. In ``signoff run``, row main_gain_typ catches the fault.
 
 The model also gives the full-linearity record, which is too long for the
 transistors. ``make linearity`` runs the ratio bench with 30 mismatch
@@ -747,24 +765,67 @@ following table.
 cancel_array is drawn by layout/cancel_array.py (gdstk) from the kit's own
 nfet_01v8 and res_high_po_0p69 cells. It is one row of 17 cells at an
 11 um pitch, 186.4 um by 145.5 um, with the units of each bit mirrored
-about the centre column and dummies at both ends. The other analog blocks
-are not drawn, and calla_ctrl's routed layout is the flow's own.
+about the centre column and dummies at both ends.
 
 .. image:: plots/cancel_array.png
+
+tia_feedback is drawn by layout/tia_feedback.py (gdstk) from the kit's
+res_high_po_0p69 and cap_mim_m3_1 cells, written by Magic's device
+generators. Its 24 units (w 0.69 um, l 104.9 um) lie in one row of 26
+parallel segments at a 1.17 um pitch inside one substrate guard ring, with
+a dummy tied to vss at each end, so every unit has the same neighbours. Cf
+(70.6 um by 70.6 um) sits beside the row with its top plate (metal4) on IN
+and its bottom plate (metal3) on OUT. IN runs 8.0 um in metal2 from the
+nearest Rf unit and 3.2 um in metal4 onto the plate, and a vss track runs
+between it and OUT's track. The block is 108.1 um by 116.1 um (12,548
+um2). The placement is given by the following table, left to right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Columns
+     - Cells
+   * - 0 and 25
+     - dummies
+   * - 4, 10, 15, 21
+     - Rf units rf4, rf3, rf2, rf1
+   * - 1 to 3, 5 to 9, 11 to 14, 16 to 20, 22 to 24
+     - Rinj units rinj1 to rinj20, left to right
+
+Rf and Rinj both centre on column 12.5. Adjacent Rinj units are joined in
+metal1 at the heads, and across an Rf unit in metal2. Rf's joins run in
+metal2 tracks above and below the row. ``make feedback_centroid`` applies
+an assumed linear sheet-resistance gradient of 0.01 % per um in both axes
+to the placement table, a calculation with no simulation. The drawn row
+leaves no ratio error, and a plain order of the same cells (Rf units
+first) leaves -0.140 %.
+
+.. image:: plots/tia_feedback.png
+
+``signoff run signoff/tia_feedback.toml`` ends SIGNOFF PASS with no DRC
+error in KLayout's deck or Magic's rules, an LVS match of 25 devices and 5
+ports in Magic and netgen, 549.4 fF of extracted wiring, and Rf/Rinj from
+0.1996 V/V to 0.2005 V/V on the extraction (90 samples, worst 0.2005 V/V
+at ss_cold). Its planted fault, a metal3 strap that shorts one Rf unit
+(tests/faults/rf_unit_strap.patch), is caught by LVS. Magic's extraction
+gives the MIM device its schematic size and adds 427 fF between IN and OUT
+beside it, so the extracted Cf is about 4 % above the schematic's 10.0 pF
+and the loop rows see it. The other analog blocks are not drawn, and
+calla_ctrl's routed layout is the flow's own.
 
 10 Open items
 -------------
 
 Every binding row and the four planted faults of signoff/calla_sink.toml
-are met in ``signoff run``. signoff/pending lists two open items. The
-drawn feedback network (tia_feedback) has no layout or configuration of
-its own yet, so Rf, Rinj and Cf are still simulated as their schematic,
-and the CI time (ci_time) is above its aim, as stated below. Stretch row search_fast_pulse misses, as it is meant
-to, because it shows fast mode on a pulsing light (section 4.4). The
-points below were not checked.
+are met in ``signoff run``. signoff/pending lists one open item, the CI
+time (ci_time), which is above its aim, as stated below. Stretch row
+search_fast_pulse misses, as it is meant to, because it shows fast mode
+on a pulsing light (section 4.4). The points below were not checked.
 
-* The analog blocks other than cancel_array are not drawn, so their
-  figures rest on estimated wire loads.
+* The analog blocks other than cancel_array and tia_feedback are not
+  drawn, so their figures rest on estimated wire loads.
+* The crossings of section 2 of the design review were run before
+  tia_feedback was drawn, except the feedback network's own ratio.
 * IBIAS was simulated at 2 uA only, and its noise was not varied.
 * ngspice's ``.noise`` holds no shot noise of switch leakage. The model's
   leakage term (0.035 pA at tt) is the only account of it.

@@ -16,8 +16,8 @@ of the first landed schematic, R13 to R17 from the review of the second
 landing, and S1 to S5 from the review of the search and the drawn
 feedback network before their design. The covering runs are rows of
 ``signoff/calla_sink.toml`` unless the table says otherwise. Those rows
-simulate cancel_array as extracted from its layout and every other block as
-its schematic.
+simulate cancel_array and tia_feedback as extracted from their layouts and
+every other block as its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +223,12 @@ its schematic.
      - low
      - The plan's table gives both blocks' ports before and after the
        feedback network is drawn.
-     - Not yet covered. Rinj still sits in test_mux, and the drawn
-       network has no configuration (signoff/pending, tia_feedback).
+     - Rinj moved from test_mux into tia_feedback. The main and testmode
+       benches at tt on the schematic gave the same figures to five
+       digits before and after the move (199.73 kOhm, 0.1996 V/V). LVS of
+       the drawn network (25 devices, 5 ports) and row test_ratio of
+       ``signoff/tia_feedback.toml`` on its extraction, and row test_ratio
+       of the whole circuit.
    * - S5
      - A pfet_01v8 pair had no VSG to spare at 0.80 V.
      - low
@@ -237,8 +241,8 @@ its schematic.
 The signed-off corners are tt, ss_cold and ff_hot. Each block's shortest
 bench was also run once, outside CI, at the crossings that the
 specification's ranges allow. ``make crossings`` runs them through
-``review/crossings.toml``, which adds the five corners below to the
-sign-off configuration. The runs used cancel_array extracted from its
+``review/crossings.toml``, which adds the five corners below
+(``review/crossing_corners.toml``) to the sign-off configuration. The runs used cancel_array extracted from its
 layout and every other block as its schematic, with 30 mismatch samples for
 the ratio and test-mode rows.
 
@@ -313,6 +317,12 @@ main_gain_typ holds tt alone and is not judged here.
      - 0.1991 to 0.2005
      - 0.1989 to 0.2002
      - 0.1991 to 0.2004
+   * - Rf/Rinj of the feedback network alone, V/V (0.196 to 0.204)
+     - 0.1996 to 0.2005
+     - 0.1996 to 0.2005
+     - 0.1996 to 0.2005
+     - 0.1996 to 0.2005
+     - 0.1996 to 0.2005
    * - S1 and S3 conducting together, ns (0)
      - 0
      - 0
@@ -363,6 +373,13 @@ and start-up rows were run again once calla_ctrl drove the benches
 (testmode and startup through d_cosim), and the table holds those runs.
 Start-up now includes the reset release at 20 us and the code reaching SEL
 at 23.5 us, so it reads longer than the first runs with static pins.
+
+Every row above except Rf/Rinj was run before the feedback network was
+drawn, with tia_feedback as its schematic. The Rf/Rinj row is the
+feedback bench alone on the extracted network
+(``review/crossings_feedback.toml``), 30 samples at each crossing. The
+samples draw the same resistor mismatch at every crossing, so the spread
+is the same at each.
 
 3 Checked and found sound
 -------------------------

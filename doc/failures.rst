@@ -6,7 +6,8 @@ Design failures
 ===============
 
 Each failure met while building the design is listed with its cause and
-fix. All were seen in schematic simulation.
+fix. Those of sections 1 and 2 were seen in simulation, and those of
+section 3 in the checks of a drawn block.
 
 1 Circuits
 ----------
@@ -138,3 +139,37 @@ Logic bench too slow for CI
    state can change, and the vote-count case runs on a second instance with
    SPACING = 64. It takes about 95 s, and the sine-majority case stays at
    the real spacing.
+
+Planted Rf fault lost once the network was drawn
+   The fault that drew one Rf unit 10 % short patched
+   spice/tia_feedback.spice. Once calla_sink.toml simulated tia_feedback
+   from its layout, the patched schematic no longer reached any deck, and
+   the main bench at tt still read 199.73 kOhm on a patched copy. The fault
+   (feedback_row_short) now patches the feedback row's device script, so
+   every segment is drawn 10 % short, and row main_gain_typ reads
+   179.97 kOhm at tt on a patched copy.
+
+Noise split without Rf on the extracted network
+   With Rinj moved into tia_feedback, the noise split was first narrowed to
+   charge only Rf's instances (xfb.xr1 to xr4) to rf. The extracted network
+   has no instance names, so the model's TIA run found no rf term and the
+   model bench failed at tt. Every resistor of tia_feedback is charged to
+   rf again. Rinj adds nothing at IN in normal mode, because S1 is open
+   and S3 holds the T-switch's middle node at VCM.
+
+3 Layout
+--------
+
+Via stack too near the MIM's bottom plate
+   The first drawing of tia_feedback placed IN's metal2 to metal4 stack
+   0.6 um from Cf's metal3 bottom plate, with a 0.44 um metal3 pad. KLayout
+   reported capm.2b_a (1.2 um from the bottom plate to other metal3) and
+   m3.6 (least metal3 area, 0.24 um2), and Magic reported capm.11 (1.34 um).
+   The stack now sits 1.5 um from the plate with 0.52 um pads.
+
+Vias off the manufacturing grid
+   The via1s of the metal2 jumps over Rf's units were centred on the
+   segment heads, whose centres fall on 2.5 nm, and KLayout reported
+   off-grid vertices and via1 of 0.151 um. Every rectangle of the drawing
+   script is snapped to the 5 nm grid.
+

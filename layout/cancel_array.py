@@ -2,17 +2,11 @@
 # ------------------------------------------------------------------
 # cancel_array.py  common-centroid drawing of the sink array
 # ------------------------------------------------------------------
-import datetime
-import os
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import gdstk
 
-HERE = Path(__file__).resolve().parent
-BUILD = HERE.parent / "build"
+from drawing import BUILD, MET1, MET2, MET3, MET3_LABEL, VIA2, boxes, devices, rectangle, via1, write
 
 # ---------------------------------------------------------------- placement
 # One row between end dummies. bit0's single unit sits on the centre,
@@ -52,57 +46,12 @@ VSS_X      = -2.5
 
 BUSES = ["vg", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "vss"]
 
-# ---------------------------------------------------------------- layers
-MET1       = (68, 20)
-VIA1       = (68, 44)
-MET2       = (69, 20)
-VIA2       = (69, 44)
-MET3       = (70, 20)
-MET3_LABEL = (70, 5)
-
-
-def rectangle(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def boxes(cell, layer, dy=0.0):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x0, y0 + dy, x1, y1 + dy))
-    return sorted(found)
-
-
-def via1(cell, x, y):
-    half = STUB_WIDTH / 2
-    rectangle(cell, MET1, x - half, y - half, x + half, y + half)
-    rectangle(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rectangle(cell, MET2, x - half, y - half, x + half, y + half)
-
-
 def nets(name):
     if name.startswith("unit"):
         return "d" + name[len("unit"):], "vg"
     if name.startswith("ref"):
         return "vg", "vg"
     return "vss", "vss"
-
-
-# ---------------------------------------------------------------- kit devices
-def devices(folder):
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(HERE / "devices.tcl")],
-                         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    cells = []
-    for name in ("cancel_array_nfet", "cancel_array_res"):
-        gds = folder / f"{name}.gds"
-        if run.returncode != 0 or not gds.exists():
-            sys.exit(f"magic did not write {gds}:\n{run.stdout}{run.stderr}")
-        cells.append(next(cell for cell in gdstk.read_gds(gds).cells if cell.name == name))
-    return cells
 
 
 # ---------------------------------------------------------------- unit cell
@@ -142,7 +91,7 @@ def unit_cell(library, nfet, res):
         "vss":   (VSS_X, (bar_bottom + bar_top) / 2),
     }
     for x, y in pins.values():
-        via1(cell, x, y)
+        via1(cell, x, y, STUB_WIDTH)
     return cell, pins
 
 
@@ -175,17 +124,11 @@ def array(library, cell, pins):
 
 
 def main():
-    nfet, res = devices(BUILD / "layout")
+    nfet, res = devices(BUILD / "layout", "devices.tcl", ("cancel_array_nfet", "cancel_array_res"))
     library = gdstk.Library("cancel_array")
     library.add(nfet, res)
     cell, pins = unit_cell(library, nfet, res)
-    top = array(library, cell, pins)
-
-    target = BUILD / "gds" / "cancel_array.gds"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(target, timestamp=datetime.datetime(1970, 1, 1))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{target.relative_to(BUILD.parent)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write(library, array(library, cell, pins))
 
 
 if __name__ == "__main__":

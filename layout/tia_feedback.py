@@ -2,17 +2,12 @@
 # ------------------------------------------------------------------
 # tia_feedback.py  Rf, Rinj and Cf in one matched row
 # ------------------------------------------------------------------
-import datetime
-import os
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import gdstk
 
-HERE = Path(__file__).resolve().parent
-BUILD = HERE.parent / "build"
+from drawing import (BUILD, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET4, VIA2, VIA3, boxes, devices,
+                     label, rectangle, snap, via1, write)
 
 # ---------------------------------------------------------------- placement
 # One row of 26 segments at one pitch, all in one orientation. Rf's four
@@ -76,53 +71,11 @@ VIA_PAD     = 0.32      # metal1 and metal2 around a via1
 STACK_PAD   = 0.52      # metal2, 3 and 4 around via2 and via3, over metal3's least area
 CAP_GAP     = 4.0       # row edge to the capacitor's bottom plate
 CAP_SPACE   = 1.5       # bottom plate to other metal3
-GRID        = 0.005
 CAP_TAB     = 0.8       # bottom-plate tab up to OUT's track
-
-# ---------------------------------------------------------------- layers
-MET1       = (68, 20)
-MET1_LABEL = (68, 5)
-VIA1       = (68, 44)
-MET2       = (69, 20)
-MET2_LABEL = (69, 5)
-VIA2       = (69, 44)
-MET3       = (70, 20)
-VIA3       = (70, 44)
-MET4       = (71, 20)
 
 
 class PlacementError(ValueError):
     """The placement table cannot be drawn."""
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rectangle(cell, layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
-
-
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x0, y0, x1, y1))
-    return sorted(found)
-
-
-def via1(cell, x, y):
-    half = VIA_PAD / 2
-    rectangle(cell, MET1, x - half, y - half, x + half, y + half)
-    rectangle(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rectangle(cell, MET2, x - half, y - half, x + half, y + half)
 
 
 def stack(cell, x, y):
@@ -132,23 +85,6 @@ def stack(cell, x, y):
         rectangle(cell, layer, x - half, y - half, x + half, y + half)
     for layer in (VIA2, VIA3):
         rectangle(cell, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-# ---------------------------------------------------------------- kit devices
-def devices(folder):
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile),
-                          str(HERE / "tia_feedback_devices.tcl")],
-                         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    cells = []
-    for name in ("tia_feedback_res", "tia_feedback_cap"):
-        gds = folder / f"{name}.gds"
-        if run.returncode != 0 or not gds.exists():
-            sys.exit(f"magic did not write {gds}:\n{run.stdout}{run.stderr}")
-        cells.append(next(cell for cell in gdstk.read_gds(gds).cells if cell.name == name))
-    return cells
 
 
 # ---------------------------------------------------------------- nets of every head
@@ -229,7 +165,7 @@ def draw(library, res, cap):
                     y = track_y(end, net)
                     rectangle(top, MET1, box[0], box[1] if end == "top" else box[3], box[2],
                               y + (VIA_PAD / 2 if end == "top" else -VIA_PAD / 2))
-                    via1(top, centre[column], y)
+                    via1(top, centre[column], y, VIA_PAD)
                     spans.setdefault((end, net), []).append(centre[column])
                 continue
             if len(columns) != 2:
@@ -240,8 +176,8 @@ def draw(library, res, cap):
                           head(second, end)[2], head(second, end)[3])
             elif second - first == 2:
                 y = head_y(first, end)
-                via1(top, centre[first], y)
-                via1(top, centre[second], y)
+                via1(top, centre[first], y, VIA_PAD)
+                via1(top, centre[second], y, VIA_PAD)
                 rectangle(top, MET2, centre[first], y - VIA_PAD / 2, centre[second], y + VIA_PAD / 2)
             else:
                 raise PlacementError(f"net {net} joins columns {first} and {second} with no track")
@@ -275,7 +211,7 @@ def draw(library, res, cap):
     vss_y = track_y("top", "vss")
     guard_x = (guards[0][0] + guards[0][2]) / 2
     rectangle(top, MET1, guards[0][0], guards[0][3] - 0.5, guards[0][2], vss_y + VIA_PAD / 2)
-    via1(top, guard_x, vss_y)
+    via1(top, guard_x, vss_y, VIA_PAD)
     spans[("top", "vss")] = [guard_x, in_x + 1.0]
 
     # ports at the row's ends
@@ -297,16 +233,11 @@ def draw(library, res, cap):
 
 
 def main():
-    res, cap = devices(BUILD / "layout" / "tia_feedback")
+    res, cap = devices(BUILD / "layout" / "tia_feedback", "tia_feedback_devices.tcl",
+                       ("tia_feedback_res", "tia_feedback_cap"))
     library = gdstk.Library("tia_feedback")
     library.add(res, cap)
-    top = draw(library, res, cap)
-
-    target = BUILD / "gds" / "tia_feedback.gds"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(target, timestamp=datetime.datetime(1970, 1, 1))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{target.relative_to(BUILD.parent)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write(library, draw(library, res, cap))
 
 
 if __name__ == "__main__":

@@ -1,25 +1,17 @@
 # ------------------------------------------------------------------
 # test_feedback_placement.py  matching rules of the drawn feedback row
 # ------------------------------------------------------------------
-import importlib.util
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from calla import feedback_gradient
+from calla import feedback_gradient, placement
 
 LAYOUT = Path(__file__).parent.parent / "layout" / "tia_feedback.py"
 
 
-def drawn_placement():
-    spec = importlib.util.spec_from_file_location("tia_feedback_layout", LAYOUT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return list(module.PLACEMENT)
-
-
-PLACEMENT = drawn_placement()
+PLACEMENT = list(placement.layout_values(LAYOUT, ["PLACEMENT"])["PLACEMENT"])
 
 
 # ---------------------------------------------------------------- rules

@@ -1,25 +1,17 @@
 # ------------------------------------------------------------------
 # test_placement.py  common-centroid rules of the drawn sink array
 # ------------------------------------------------------------------
-import importlib.util
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from calla import gradient
+from calla import gradient, placement
 
 LAYOUT = Path(__file__).parent.parent / "layout" / "cancel_array.py"
 
 
-def drawn_placement():
-    spec = importlib.util.spec_from_file_location("cancel_array_layout", LAYOUT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return list(module.PLACEMENT)
-
-
-PLACEMENT = drawn_placement()
+PLACEMENT = list(placement.layout_values(LAYOUT, ["PLACEMENT"])["PLACEMENT"])
 
 
 # ---------------------------------------------------------------- rules

@@ -70,6 +70,19 @@ def test_source_without_drawn_cells_is_schematic(monkeypatch):
     assert lines["noise"][6] == "transistors, schematic"
 
 
+def test_source_names_only_the_blocks_of_a_partial_bench():
+    entries = [("tt", 1.0, "schematic")]
+    drawn = ["cancel_array", "tia_feedback"]
+    assert spec_table.source_text({"figure": "ratio.error_pct"}, entries, drawn) == \
+        "transistors, cancel_array extracted"
+    assert spec_table.source_text({"figure": "leak.in_pa"}, entries, drawn) == \
+        "transistors, tia_feedback extracted"
+    assert spec_table.source_text({"figure": "search_cmp.offset_mv"}, entries, drawn) == \
+        "transistors, schematic"
+    assert spec_table.source_text({"figure": "main.gain_kohm"}, entries, drawn) == \
+        "transistors, cancel_array and tia_feedback extracted"
+
+
 def test_unknown_netlist_fails(monkeypatch):
     monkeypatch.chdir(ROOT)
     rows = spec_table.rows_of(CASES / "spec_rows.toml")

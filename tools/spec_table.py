@@ -25,6 +25,13 @@ SOURCES = {
 }
 NETLISTS = ("schematic", "configured", "layout")
 
+# benches that hold only some blocks; every other SPICE bench is the whole circuit
+BENCH_BLOCKS = {
+    "ratio":      ("cancel_array",),
+    "leak":       ("tia_feedback", "test_mux"),
+    "search_cmp": ("search_cmp",),
+}
+
 
 class TableError(ValueError):
     """The values or the configuration cannot be read as a table."""
@@ -108,6 +115,8 @@ def source_text(row, entries, drawn):
     unknown = {netlist for _, _, netlist in entries} - set(NETLISTS)
     if unknown:
         raise TableError(f"row {row['name']}: netlist {sorted(unknown)} not understood")
+    if bench in BENCH_BLOCKS:
+        drawn = [cell for cell in drawn if cell in BENCH_BLOCKS[bench]]
     return "transistors, " + (" and ".join(drawn) + " extracted" if drawn else "schematic")
 
 

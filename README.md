@@ -5,12 +5,12 @@ calla-sink is the photocurrent front end of a wrist-worn pulse-oximetry chip in 
 At full code the sink sets the noise floor. Each unit is an nfet_01v8 of 160 um2 above a 400 kOhm res_high_po source resistor, so MOS flicker noise is divided by (1 + gm*Rss)^2 while the resistor's thermal noise passes through. The seven units share one gate line driven by a reference leg of seven identical cells fed directly by the bench current ISINK, with no filter and no mirror in the path.
 
 ```
- photodiode               tia_feedback (Rf 200 kOhm || Cf 10 pF)
+ photodiode               tia_feedback (Rf 200 kOhm || Cf 10 pF, Rinj 1 MOhm)
  30 pF || 1 GOhm     +-------------[ Rf || Cf ]--------------+
  Iph --------------->| IN                                    |
                      +--------------(-) tia_opamp -----------+---> OUT ---> 2 pF
                      |        VCM --(+)      ^ pbias         |
- VTEST --[Rinj]--[T]-+  test_mux             |     test_mux -+---> TPAD
+ VTEST --[Rinj]--[T]-+  T: test_mux          |     test_mux -+---> TPAD
                      |                  bias_mirror <-- IBIAS
                      +<-- cancel_steer <-- d0..d6 -- cancel_array, 7 units
                           ^ SEL[2:0], HALF  ^ d7               ^ VG
@@ -30,56 +30,57 @@ The datasheet, with the host's pin requirements, the controller's timing, the el
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/calla_sink.toml`, in which cancel_array is simulated as extracted from its layout (capacitance only) and every other block as its schematic netlist (transistors, junction areas and estimated wire loads). Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
+The figures below come from `signoff run signoff/calla_sink.toml`, in which cancel_array and tia_feedback are simulated as extracted from their layouts (capacitance only) and every other block as its schematic netlist (transistors, junction areas and estimated wire loads). The last column names the extracted blocks behind each figure. The ratio bench holds cancel_array alone, and the leakage bench holds test_mux with tia_feedback. Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
 
-| figure | limit | worst | where | array netlist |
+| figure | limit | worst | where | extracted |
 |---|---|---|---|---|
-| unit-to-reference ratio error | at most 3 % | 0.43 % | ss_cold, mismatch | extracted array |
-| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 142.9 pA | ff_hot | extracted array |
-| input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 173.7 pA | ff_hot | extracted array |
-| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.9 dBc | ff_hot | extracted array |
-| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.7 dBc | ss_cold | extracted array |
-| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.1 deg | ff_hot | extracted array |
-| TIA phase margin in test mode, tester on TPAD | at least 55 deg | 75.8 deg | ff_hot | extracted array |
-| closed-loop bandwidth | at least 40 kHz | 66.3 kHz | ss_cold | extracted array |
-| test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot | extracted array |
-| supply current, ISINK and IBIAS included | at most 160 uA | 90.2 uA | tt | extracted array |
-| residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | extracted array |
-| residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | extracted array |
-| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.3 mV | ss_cold | extracted array |
-| output offset from an operating point | within 100 mV | -9.2 mV | ss_cold, mismatch | extracted array |
-| VDD - VG left to the host's ISINK source | at least 0.5 V | 0.570 V | ss_cold, mismatch | extracted array |
-| VCM span with transimpedance within 1 % | at least +/-50 mV | +/-280 mV | ff_hot | extracted array |
-| start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.032 ms | ss_cold | extracted array |
-| test-mode ratio, entered through calla_ctrl from code 7 | 0.196 to 0.204 V/V | 0.1987 V/V | ss_cold, mismatch | extracted array |
-| time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | extracted array |
-| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.038 dB | ff_hot | model, extracted array |
-| model dynamic range on a PPG record (stretch) | at least 78 dB | 79.9 dB | ff_hot | model, extracted array |
-| calla_ctrl logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL |
-| calla_ctrl route violations, and setup and hold slack with a 5 % derate | no violation, no negative slack | 0 violations, 744.3 ns setup, 0.210 ns hold | slow and fast Liberty | routed |
+| unit-to-reference ratio error | at most 3 % | 0.43 % | ss_cold, mismatch | array |
+| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 142.9 pA | ff_hot | array and feedback network |
+| input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 173.7 pA | ff_hot | array and feedback network |
+| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.9 dBc | ff_hot | array and feedback network |
+| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.7 dBc | ss_cold | array and feedback network |
+| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 71.2 deg | ff_hot | array and feedback network |
+| TIA phase margin in test mode, tester on TPAD | at least 55 deg | 75.7 deg | ff_hot | array and feedback network |
+| closed-loop bandwidth | at least 40 kHz | 63.8 kHz | ss_cold | array and feedback network |
+| test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot | feedback network |
+| supply current, ISINK and IBIAS included | at most 160 uA | 90.2 uA | tt | array and feedback network |
+| residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | array and feedback network |
+| residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | array and feedback network |
+| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.3 mV | ss_cold | array and feedback network |
+| output offset from an operating point | within 100 mV | -9.2 mV | ss_cold, mismatch | array and feedback network |
+| VDD - VG left to the host's ISINK source | at least 0.5 V | 0.570 V | ss_cold, mismatch | array |
+| VCM span with transimpedance within 1 % | at least +/-50 mV | +/-270 mV | ff_hot | array and feedback network |
+| start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.032 ms | ss_cold | array and feedback network |
+| test-mode ratio, entered through calla_ctrl from code 7 | 0.196 to 0.204 V/V | 0.1983 V/V | ss_cold, mismatch | array and feedback network |
+| Rf/Rinj of the feedback network alone at DC (signoff/tia_feedback.toml) | 0.196 to 0.204 V/V | 0.2005 V/V | ss_cold, mismatch | feedback network |
+| time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | array and feedback network |
+| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.038 dB | ff_hot | model; array and feedback network |
+| model dynamic range on a PPG record (stretch) | at least 78 dB | 79.9 dB | ff_hot | model; array and feedback network |
+| calla_ctrl logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | none (RTL) |
+| calla_ctrl route violations, and setup and hold slack with a 5 % derate | no violation, no negative slack | 0 violations, 744.3 ns setup, 0.210 ns hold | slow and fast Liberty | routed controller |
 
 The project's own rows for the search, the comparator, supply rejection and the model are given in the following table, from the same run.
 
-| figure | limit | worst | where | netlist |
+| figure | limit | worst | where | extracted |
 |---|---|---|---|---|
-| search residual, fast mode, steady light from 0 to 7.5 uA | within 0.7 uA | 0.5 uA | every corner, 7.5 uA | extracted array |
-| search residual with mismatch, 6.4 uA | within 0.7 uA | 0.4 uA, code 6 in every sample | tt, 30 samples | extracted array |
-| found code against the nearest code, at least 0.25 unit from a threshold | equal | equal | every corner | extracted array |
-| found code with 9 uA of light | 7 | 7 | every corner | extracted array |
-| OUT after the search, less its intended value | within 100 mV | -22.2 mV | ss_cold, 7.5 uA | extracted array |
-| beat-mode code, 4.9 uA with a 2 uA peak pulse, spacing compressed to 2 cycles | 5 | 5 | every corner | extracted array |
-| fast-mode code on the same light (stretch, shown to miss) | 5 | 4 | every corner | extracted array |
-| THD with the DC 0.7 unit off the code, CANCEL=5 | at most -60 dBc | -97.3 dBc | ss_cold | extracted array |
-| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7 | at most 2 pA/mV | 0.56 pA/mV | ss_cold, CANCEL=0 | extracted array |
-| comparator offset sigma | at most 3 mV | 2.11 mV | ff_hot, 30 samples | search_cmp alone |
-| comparator decision at 1 mV | at most 200 ns | 81.0 ns | ss_cold | search_cmp alone |
-| comparator idle current | at most 1 nA | 0.036 nA | ff_hot | search_cmp alone |
-| S1 and S3 together after a reset in test mode | at most 1 ns | 0.23 ns | ss_cold | extracted array |
-| model against transistor noise, CANCEL=3 | within 1.5 dB | 0.041 dB | ff_hot | model, extracted array |
-| model against transistor noise, 0.5 Hz to 10 Hz | within 1.5 dB | 0.130 dB | ff_hot | model, extracted array |
-| model dynamic range with the host's ISINK allowance (stretch) | at least 78 dB | 78.2 dB | ff_hot | model, extracted array |
+| search residual, fast mode, steady light from 0 to 7.5 uA | within 0.7 uA | 0.5 uA | every corner, 7.5 uA | array and feedback network |
+| search residual with mismatch, 6.4 uA | within 0.7 uA | 0.4 uA, code 6 in every sample | tt, 30 samples | array and feedback network |
+| found code against the nearest code, at least 0.25 unit from a threshold | equal | equal | every corner | array and feedback network |
+| found code with 9 uA of light | 7 | 7 | every corner | array and feedback network |
+| OUT after the search, less its intended value | within 100 mV | -22.8 mV | ss_cold, 7.5 uA | array and feedback network |
+| beat-mode code, 4.9 uA with a 2 uA peak pulse, spacing compressed to 2 cycles | 5 | 5 | every corner | array and feedback network |
+| fast-mode code on the same light (stretch, shown to miss) | 5 | 4 | every corner | array and feedback network |
+| THD with the DC 0.7 unit off the code, CANCEL=5 | at most -60 dBc | -97.3 dBc | ss_cold | array and feedback network |
+| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7 | at most 2 pA/mV | 0.56 pA/mV | ss_cold, CANCEL=0 | array and feedback network |
+| comparator offset sigma | at most 3 mV | 2.11 mV | ff_hot, 30 samples | none (search_cmp alone) |
+| comparator decision at 1 mV | at most 200 ns | 81.0 ns | ss_cold | none (search_cmp alone) |
+| comparator idle current | at most 1 nA | 0.036 nA | ff_hot | none (search_cmp alone) |
+| S1 and S3 together after a reset in test mode | at most 1 ns | 0.23 ns | ss_cold | array and feedback network |
+| model against transistor noise, CANCEL=3 | within 1.5 dB | 0.041 dB | ff_hot | model; array and feedback network |
+| model against transistor noise, 0.5 Hz to 10 Hz | within 1.5 dB | 0.130 dB | ff_hot | model; array and feedback network |
+| model dynamic range with the host's ISINK allowance (stretch) | at least 78 dB | 78.2 dB | ff_hot | model; array and feedback network |
 
-The fast search at tt finds code 4 for 4.2 uA of light in 99 us. The plot is drawn by tools/plot_search.py from the search bench's tt run in `signoff run`, and `make plots` redraws it.
+The fast search at tt finds code 4 for 4.2 uA of light in 99 us. The plot is drawn by tools/plot_search.py from a `signoff sim` run of the search bench at tt, which `make plots` makes.
 
 ![search bench at tt](doc/plots/search_tt.png)
 
@@ -89,7 +90,7 @@ The main bench at tt shows OUT following the residual with the 7 uA of DC cancel
 
 `signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
 
-`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists two open items of the project's own: the drawn feedback network (tia_feedback), which has no layout or configuration yet, and the CI time (ci_time), 38 minutes on a clean clone against the 30 asked. Its four planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), one Rf unit drawn 10 % short (row main_gain_typ), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
+`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists one open item of the project's own, the CI time (ci_time), 38 minutes on a clean clone against the 30 asked. Its four planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
 
 ### 1.1 Array layout
 
@@ -105,7 +106,23 @@ The placement is given by the following table, left to right. Bit 0's single uni
 
 The units of bits 0, 1 and 2 share a centroid on column 8, and the reference leg's centroid lies 1/7 of a pitch away. `make centroid` takes a unit's sensitivities from one tt run of benches/gradient.sp (-0.189 % of current per mV of its own threshold, -0.910 % per % of its own Rss) and applies an assumed linear gradient of 0.1 mV and 0.1 % per pitch in both axes. The placement above leaves -0.016 % in every group, the same for all, so it is an error of every unit against ISINK/7 and none between the bits. A plain left-to-right order (reference leg, then units 0 to 6) leaves -0.93 % in bit 2, -0.60 % in bit 1 and -0.44 % in bit 0.
 
-### 1.2 Bench conditions
+### 1.2 Feedback network layout
+
+tia_feedback is drawn by `layout/tia_feedback.py` (gdstk) from the kit's res_high_po_0p69 and cap_mim_m3_1 cells, written by Magic's device generators. Rf (four units) and Rinj (twenty units) lie in one row of 26 parallel res_high_po segments (w 0.69 um, l 104.9 um) at a 1.17 um pitch inside one substrate guard ring, with a dummy tied to vss at each end, so every unit has the same neighbours and one orientation. Cf sits beside the row with its top plate on IN. The block is 108.1 um by 116.1 um (12,548 um2).
+
+![tia_feedback layout](doc/plots/tia_feedback.png)
+
+The placement is given by the following table, left to right. Rf's units are spread so that Rf and Rinj both centre on column 12.5.
+
+| column | 0 | 1-3 | 4 | 5-9 | 10 | 11-14 | 15 | 16-20 | 21 | 22-24 | 25 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cell | dummy | Rinj | Rf | Rinj | Rf | Rinj | Rf | Rinj | Rf | Rinj | dummy |
+
+`make feedback_centroid` applies an assumed linear sheet-resistance gradient of 0.01 % per um in both axes to the placement table, a calculation with no simulation. This placement leaves 0.000 % of ratio error, because both centroids coincide and the one row sees the y gradient equally. A plain order of the same cells (the four Rf units first, then Rinj) puts Rf's centroid 12 pitches from Rinj's and leaves -0.140 %.
+
+`signoff run signoff/tia_feedback.toml` signs off the drawn network alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 25 devices and 5 ports, 549.4 fF of extracted wiring, and Rf/Rinj from 0.1996 V/V to 0.2005 V/V at DC over 30 fixed-seed samples at each corner on the extracted netlist (benches/feedback.sp, row test_ratio). Its planted fault, a metal3 strap that shorts one Rf unit, is caught by LVS. Magic's extraction adds 427 fF between IN and OUT beside the MIM device, so the whole circuit's loop rows see Cf about 4 % above the schematic's 10.0 pF.
+
+### 1.3 Bench conditions
 
 The benches hold the IP to the conditions in the following table.
 
@@ -132,10 +149,10 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
-| Magic, netgen, KLayout | the array's device cells, DRC, LVS and extraction, run by `signoff` |
+| Magic, netgen, KLayout | the drawn blocks' device cells, DRC, LVS and extraction, run by `signoff` |
 | Icarus Verilog 13, with ngspice's `ivlng.so` | the controller's logic bench, and calla_ctrl inside ngspice through `d_cosim` |
 | OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys, OpenSTA | calla_ctrl through the stock flow on sky130hd, and its slack at each corner |
-| Python 3 with venv | the calla package, its tests, the gm/ID script and the layout script; `make install` puts numpy, pytest and gdstk in `build/venv` |
+| Python 3 with venv | the calla package, its tests, the gm/ID script and the layout scripts; `make install` puts numpy, pytest and gdstk in `build/venv` |
 
 ## 3 Use
 
@@ -159,6 +176,8 @@ The other targets are listed below.
 | `make characteristics` | writes the datasheet's table `doc/characteristics.rst` from the last `signoff run signoff/calla_sink.toml` |
 | `make array` | draws `build/gds/cancel_array.gds`, runs `signoff run signoff/cancel_array.toml` and redraws `doc/plots/cancel_array.png` |
 | `make centroid` | the gradient study of the array's placement |
+| `make feedback` | draws `build/gds/tia_feedback.gds`, runs `signoff run signoff/tia_feedback.toml` and redraws `doc/plots/tia_feedback.png` |
+| `make feedback_centroid` | the gradient study of the feedback row's placement |
 | `make crossings` | each block's shortest bench at the five crossings between the signed-off corners, recorded in the design review |
 | `make loopcheck` | the loop broken at OUT by one source, beside Tian's method, at tt |
 | `make model CORNER=ss_cold` | fits the model at that corner from block runs, compares it with the whole circuit's noise at CANCEL=7 and 3, runs a beat-mode search at the start of each PPG record, prints its parameters and figures, keeps them in `build/model/` and draws a PPG record into `doc/plots/model_ppg.png` |
@@ -176,11 +195,11 @@ The other targets are listed below.
 | `benches/` | plain ngspice decks, one per figure group, the host `host.spice`, the bench board `board.spice` with static logic pins, and `controller.spice`, which places calla_ctrl in Icarus behind kit buffers |
 | `rtl/`, `tb/` | the controller in SystemVerilog and its self-checking Icarus bench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for calla_ctrl |
-| `layout/` | the array's drawing script and the Magic script for its device cells |
-| `review/` | the configuration of the crossings run |
-| `calla/` | noise integration, THD, the gain fit, the placement gradient study, and the model with its block runs, PPG records and search |
+| `layout/` | the drawing scripts of the array and the feedback network, their shared shapes and device-cell runner (`drawing.py`), and the Magic scripts for their device cells |
+| `review/` | the configurations of the crossings runs and their corners |
+| `calla/` | noise integration, THD, the gain fit, the placement tables and the gradient studies of both drawn blocks, and the model with its block runs, PPG records and search |
 | `tools/` | the gm/ID script, the plot scripts and the generator of the datasheet's table |
-| `tests/` | known-answer tests of the calla package, the model, the datasheet's table and the array's placement; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configurations of the front end and the drawn array, the locked limits and the pending list |
+| `tests/` | known-answer tests of the calla package, the model, the datasheet's table and the placements of both drawn blocks; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations of the front end and the two drawn blocks, the locked limits and the pending list |
 | `tables/gmid/` | gm/ID tables generated by `tools/gmid.py` |
 | `doc/` | the datasheet with its generated table and plots, design review findings and design failures |
