@@ -835,8 +835,9 @@ on a pulsing light (section 4.4). The points below were not checked.
 * search_cmp kicks OUT by about 10 mV (0.1 pC into the comparator bench's
   10 pF) at each strobe. It happens only during a search, and no row
   judges it apart from the search rows.
-* CI (``.ci/run`` on a clean clone) took 38 minutes on this machine's 8
-  cores, above its aim of 30 minutes. Most of it is the co-simulated
+* CI (``.ci/run`` on a clean clone) took 38 minutes on one 8-core
+  machine, above its aim of 30 minutes, and 15.9 minutes on another
+  8-core machine with both drawn blocks. Most of it is the co-simulated
   transients of the testmode (96 runs) and search (66 runs) benches,
   where every clock edge costs the transient about 30 time steps.
 * A Magic DRC of the earlier 30-cell calla_ctrl GDS, run once outside the
