@@ -157,6 +157,19 @@ Noise split without Rf on the extracted network
    rf again. Rinj adds nothing at IN in normal mode, because S1 is open
    and S3 holds the T-switch's middle node at VCM.
 
+Feedback bench refused for want of a supply
+   The first benches/feedback.sp drove the block from fixed levels alone.
+   The block has no supply pin, but the locked row test_ratio runs at
+   corners that set vdd, and the sign-off tool refuses a deck that never
+   uses it. The tester's levels at VTEST are now held inside the supply
+   (min(VCM + 0.5 V, VDD)), as the pad's clamps would hold them.
+
+Curves not redrawn
+   ``make plots`` stopped at its search run, because ``signoff sim`` judges
+   every search row on the one light drawn there and exits 1, as in
+   ``make search``. That run now goes on past its exit code, and the
+   plotting steps after it read the run's own files.
+
 3 Layout
 --------
 

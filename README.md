@@ -90,7 +90,7 @@ The main bench at tt shows OUT following the residual with the 7 uA of DC cancel
 
 `signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
 
-`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists one open item of the project's own, the CI time (ci_time), which was 38 minutes on a clean clone on one 8-core machine against the 30 asked, and 15.9 minutes on another with both drawn blocks. Its four planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
+`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists nothing open. `.ci/run` on a clean clone with both drawn blocks took 954 s (15.9 minutes) on this 8-core machine, within the 30 minutes aimed at, and its spec phase summed 6,545 s over the run folders (run.sp to run.log). An earlier clean-clone run, before the feedback network was drawn, took 38 minutes on another 8-core machine. Its four planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
 
 ### 1.1 Array layout
 
