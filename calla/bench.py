@@ -1,6 +1,14 @@
 # ------------------------------------------------------------------
 # bench.py  model bench, report and command line
 # ------------------------------------------------------------------
+"""Command line of the model.
+
+Run as ``python3 -m calla.bench bench`` from the model bench,
+``python3 -m calla.bench report RUNDIR OUTDIR [--plot PNG]`` to print and keep
+one corner's parameters and figures, or ``python3 -m calla.bench linearity
+RATIODIR OUTFILE`` to tabulate the cancellation error of every code from the
+mismatch samples of the ratio bench.
+"""
 import argparse
 import dataclasses
 import json
@@ -170,7 +178,7 @@ def draw(parameters, record, target, seconds=4.0):
 
 # ---------------------------------------------------------------- command line
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="calla.model")
+    parser = argparse.ArgumentParser(prog="calla.bench")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench")
     show = commands.add_parser("report")
@@ -196,3 +204,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

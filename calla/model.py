@@ -3,16 +3,11 @@
 # ------------------------------------------------------------------
 """Python model of the calla-sink front end at one corner.
 
-Run as ``python3 -m calla.model bench`` from the model bench,
-``python3 -m calla.model report RUNDIR OUTDIR [--plot PNG]`` to print and keep
-one corner's parameters and figures, or ``python3 -m calla.model linearity
-RATIODIR OUTFILE`` to tabulate the cancellation error of every code from the
-mismatch samples of the ratio bench.
+Equations only. The model bench and its reports run from calla.bench.
 """
 import dataclasses
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -218,9 +213,3 @@ def source_power(plot):
         raise ModelError("noise plot holds no device contributions")
     return frequency, groups
 
-
-if __name__ == "__main__":
-    # The parts import calla.model, which is not this copy when run with -m,
-    # so the command line runs from calla.bench to catch their ModelError.
-    from calla.bench import main
-    sys.exit(main())

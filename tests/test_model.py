@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_model.py  known answers for the model's equations
 # ------------------------------------------------------------------
+import ast
 import dataclasses
 import functools
 import json
@@ -181,16 +182,27 @@ def test_missing_parameter_fails(tmp_path, name):
 
 
 # ---------------------------------------------------------------- command line
+def test_model_imports_no_command():
+    tree = ast.parse(Path(model.__file__).read_text())
+    imported = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("calla"):
+            imported |= {f"{node.module}.{alias.name}" if node.module == "calla" else node.module for alias in node.names}
+        elif isinstance(node, ast.Import):
+            imported |= {alias.name for alias in node.names if alias.name.startswith("calla")}
+    assert imported == {"calla.noise"}
+
+
 def test_bench_outside_signoff_fails():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "calla.model", "bench"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "calla.bench", "bench"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr.startswith("error: SIGNOFF_DIR is not set")
 
 
 def test_report_of_a_missing_run_fails(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "calla.model", "report", str(tmp_path), str(tmp_path / "out")],
+    done = subprocess.run([sys.executable, "-m", "calla.bench", "report", str(tmp_path), str(tmp_path / "out")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert "no such parameter file" in done.stderr
