@@ -16,7 +16,7 @@ SIM     := signoff sim $(CONFIG)
 COSIM   := build/cosim/calla_ctrl.vvp
 COSIM_SEARCH := build/cosim/calla_ctrl_spacing2.vvp
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid clk_range
 
 all: typ
 
@@ -44,17 +44,19 @@ corners: install gds
 noise: install gds
 	$(SIM) noise --corner $(CORNER) --at cancel=$(CANCEL)
 
-mc: install gds cosim
+mc: install gds
 	$(SIM) ratio --corner $(CORNERS) --samples $(SAMPLES)
 	$(SIM) testmode --corner $(CORNERS) --samples $(SAMPLES)
+	$(SIM) search_threshold --corner $(CORNERS) --samples $(SAMPLES) --at trial=7
 
 testmode: install gds cosim
-	$(SIM) testmode --corner $(CORNERS)
+	$(SIM) testmode --corner $(CORNERS) --samples 0
+	$(SIM) testmode_sequence --corner $(CORNERS)
 	$(SIM) loop --corner $(CORNERS) --at cancel=0 --at testmode=1
 
 # the cancellation search through calla_ctrl: steady light in fast mode,
 # then a pulsing light in beat mode and in fast mode
-SEARCH_LIGHT := 0,0.65,2.0,3.35,4.2,5.62,6.0,6.4,7.5,9.0
+SEARCH_LIGHT := 0,0.65,1.3,2.0,3.35,3.7,4.2,5.62,5.7,6.0,6.3,6.4,7.5,9.0
 
 # signoff sim judges every search row on every run of the deck, and rows
 # search_beat and search_fast_pulse expect other lights, so a miss there
@@ -62,6 +64,12 @@ SEARCH_LIGHT := 0,0.65,2.0,3.35,4.2,5.62,6.0,6.4,7.5,9.0
 search: install gds cosim
 	-$(SIM) search --corner $(CORNERS) --samples 0 --at light=$(SEARCH_LIGHT) --at tone=0 --at beat=0 --out build/search/steady
 	-$(SIM) search --corner $(CORNERS) --samples 0 --at light=4.9 --at tone=2 --at beat=0,1 --out build/search/pulse
+	$(SIM) search_threshold --corner $(CORNERS) --samples 0 --at trial=1,2,3,4,5,6,7 --out build/search/threshold
+
+# CLK at 2 MHz at the slow corner, where each trial's settling (about
+# 14.3 us) comes closest to STEP = 32 cycles
+clk_range: install gds cosim
+	-$(SIM) search --corner ss_cold --samples 0 --at clk_mhz=2 --at light=$(SEARCH_LIGHT) --at tone=0 --at beat=0 --out build/search/clk_2mhz
 
 psrr: install gds
 	$(SIM) psrr --corner $(CORNERS) --at cancel=0,7
@@ -97,12 +105,12 @@ feedback: gds
 model: install gds
 	$(SIM) model --corner $(CORNER) --out build/model/sim
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) -m calla.model report build/model/sim/spec/model/$(CORNER) build/model --plot doc/plots/model_ppg.png
+	$(PYTHON) -m calla.bench report build/model/sim/spec/model/$(CORNER) build/model --plot doc/plots/model_ppg.png
 
 # cancellation error of every code over the ratio bench's mismatch samples
 linearity: install gds
 	$(SIM) ratio -j 2 --corner $(CORNERS) --samples $(SAMPLES) --out build/model/linearity
-	$(PYTHON) -m calla.model linearity build/model/linearity/spec/ratio build/model/linearity.md
+	$(PYTHON) -m calla.bench linearity build/model/linearity/spec/ratio build/model/linearity.md
 
 logic:
 	bash tb/run.sh
@@ -140,8 +148,8 @@ plots: install gds cosim
 	$(PYTHON) tools/plot_noise.py $(PLOTS)/noise/spec/noise/tt_cancel_0.0 $(PLOTS)/noise/spec/noise/tt_cancel_7.0 doc/plots/noise_tt.png
 	$(SIM) loop --corner tt --at cancel=0,7 --at testmode=0 --out $(PLOTS)/loop
 	$(PYTHON) tools/plot_loop.py $(PLOTS)/loop/spec/loop/tt_cancel_0.0_testmode_0.0 $(PLOTS)/loop/spec/loop/tt_cancel_7.0_testmode_0.0 doc/plots/loop_tt.png
-	$(SIM) testmode --corner tt --samples 0 --out $(PLOTS)/testmode
-	$(PYTHON) tools/plot_testmode.py $(PLOTS)/testmode/spec/testmode/tt doc/plots/testmode_tt.png
+	$(SIM) testmode_sequence --corner tt --at reset_case=0 --out $(PLOTS)/testmode
+	$(PYTHON) tools/plot_testmode.py $(PLOTS)/testmode/spec/testmode_sequence/tt_reset_case_0.0 doc/plots/testmode_tt.png
 	-$(SIM) search --corner tt --samples 0 --at light=4.2 --at tone=0 --at beat=0 --out $(PLOTS)/search
 	$(PYTHON) tools/plot_search.py $(PLOTS)/search/spec/search/tt_beat_0.0_light_4.2_tone_0.0 doc/plots/search_tt.png
 	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
@@ -161,11 +169,19 @@ crossings: install gds cosim
 	-$(CROSS) ratio    --corner $(CROSSINGS) --out build/crossings/ratio
 	-$(CROSS) leak     --corner $(CROSSINGS) --out build/crossings/leak
 	-$(CROSS) testmode --corner $(CROSSINGS) --out build/crossings/testmode
+	-$(CROSS) testmode_sequence --corner $(CROSSINGS) --out build/crossings/testmode_sequence
 	-$(CROSS) loop     --corner $(CROSSINGS) --at cancel=0,7 --at testmode=0 --out build/crossings/loop
 	-$(CROSS) startup  --corner $(CROSSINGS) --out build/crossings/startup
 	-$(CROSS) main     --corner $(CROSSINGS) --out build/crossings/main
 	-$(CROSS) vcm      --corner $(CROSSINGS) --at cancel=0,7 --out build/crossings/vcm
 	-signoff sim -j 4 review/crossings_feedback.toml feedback --corner $(CROSSINGS) --out build/crossings/feedback
+	-$(CROSS) search_cmp --corner $(CROSSINGS) --samples 0 --out build/crossings/search_cmp
+	-$(CROSS) psrr     --corner $(CROSSINGS) --at cancel=0,7 --out build/crossings/psrr
+	-$(CROSS) noise    --corner $(CROSSINGS) --at cancel=7 --out build/crossings/noise
+	-$(CROSS) thd      --corner $(CROSSINGS) --at cancel=5 --at residual=-0.7,-0.5,0,0.5,0.7 --out build/crossings/thd
+	-$(CROSS) search_threshold --corner $(CROSSINGS) --samples 0 --at trial=1,2,3,4,5,6,7 --out build/crossings/search_threshold
+	-$(CROSS) search   --corner $(CROSSINGS) --samples 0 --at light=$(SEARCH_LIGHT) --at tone=0 --at beat=0 --out build/crossings/search_steady
+	-$(CROSS) search   --corner $(CROSSINGS) --samples 0 --at light=3.35,4.9,5.62 --at tone=2 --at beat=0,1 --out build/crossings/search_pulse
 
 loopcheck: install gds
 	$(SIM) loop_out --corner tt --at cancel=0,7

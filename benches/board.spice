@@ -22,8 +22,12 @@ rtser    tser_drv   tser    1k
 rtshunt  tshunt_drv tshunt  1k
 rtout    tout_drv   tout    1k
 
-* search idle: half unit dumped, strobe low, comparator read by an input buffer
-rhalf    half       vss     1k
+* search idle: strobe low, comparator read by an input buffer. The half
+* unit is dumped unless the deck sets half_on = 1 after this file, as a
+* search trial does.
+.param half_on = 0
+ehalf    half_drv   vss  vdd  vss  {half_on}
+rhalf    half_drv   half    1k
 rstrobe  strobe     vss     1k
 xrx_cmp  cmp  vss vss vdd vdd  cmp_rx  sky130_fd_sc_hd__buf_1
 

@@ -11,9 +11,13 @@
 * given times past its end.
 
 * ---------------------------------------------------------------- host pins
+* CLK runs at 1 MHz unless the deck sets clk_mhz after this file. Its
+* first rising edge is at 0.5 us whatever the rate, so host inputs at
+* 0.2 us past a whole microsecond stay clear of an edge up to 2.5 MHz.
+.param clk_mhz = 1
 * Host outputs with 5 ns edges behind 1 kOhm and 0.2 pF of route, into
 * kit input buffers. Inputs change mid-cycle, away from the rising edge.
-vclk_src    clk_src     0  pulse(0 {vdd} 0.5u 5n 5n 495n 1u {clk_cycles})
+vclk_src    clk_src     0  pulse(0 {vdd} 0.5u 5n 5n {0.5u/clk_mhz - 5n} {1u/clk_mhz} {clk_cycles})
 vrst_src    rst_n_src   0  pwl(0 0 {t_reset} 0 {t_reset+5n} {vdd} {t_kill} {vdd} {t_kill+5n} 0
 +                              {t_kill+2u} 0 {t_kill+2u+5n} {vdd})
 vreq_src    req_src     0  pwl(0 0 {t_enter} 0 {t_enter+5n} {vdd} {t_leave} {vdd} {t_leave+5n} 0

@@ -21,9 +21,19 @@ rvcm     vcm_src  vcm    50
 
 * ---------------------------------------------------------------- bench currents
 * Bench sources lose their current below 0.1 V of headroom, as a real
-* source does, so a supply ramp never drives a pin above VDD.
-bisink   vdd      isink  i = 7u*tanh(max(v(vdd,isink),0)/0.05)
+* source does, so a supply ramp never drives a pin above VDD. Each has
+* the output resistance to VDD that the datasheet asks of the host:
+* ISINK reaches IN one to one at full code, so its resistance carries
+* supply ripple straight into the input; IBIAS reaches OUT only through
+* the op-amp's bias.
+.param r_isink_host = 1g
+.param r_ibias_host = 100meg
+* visink_meter reads the host's whole ISINK current.
+bisink   vdd      isink_host  i = 7u*tanh(max(v(vdd,isink_host),0)/0.05)
+risink   vdd      isink_host  {r_isink_host}
+visink_meter  isink_host  isink  0
 bibias   vdd      ibias  i = 2u*tanh(max(v(vdd,ibias),0)/0.05)
+ribias   vdd      ibias  {r_ibias_host}
 
 * ---------------------------------------------------------------- photodiode
 cpd      in       vcm    30p

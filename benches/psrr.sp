@@ -43,5 +43,17 @@ echo "sensitivity_10k_pa_per_mv = $&sensitivity_10k"
 echo "sensitivity_20k_pa_per_mv = $&sensitivity_20k"
 echo "psrr_100_db = $&psrr_100_db"
 echo "psrr_1k_db = $&psrr_1k_db"
+
+* The same with ideal bench currents: the host's output resistance on
+* ISINK and IBIAS taken out, so that its share of the figure shows.
+alter risink = 1e18
+alter ribias = 1e18
+alter iph ac = 0
+alter vsupply ac = 1
+ac dec 20 10 100k
+let supply_gain_ideal = v(out) - v(vcm)
+let sensitivity_ideal = abs(supply_gain_ideal/ac2.transimpedance)*1e9
+meas ac sensitivity_ideal_pa_per_mv max sensitivity_ideal from=10 to=1k
+echo "sensitivity_ideal_pa_per_mv = $&sensitivity_ideal_pa_per_mv"
 .endc
 .end

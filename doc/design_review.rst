@@ -13,8 +13,9 @@ it. Each finding is kept below with its failing case, its severity, the fix
 taken and the run that covers it. Findings N1 and N2 come from a second
 reading of the plan and the specification, R10 to R12 from the review
 of the first landed schematic, R13 to R17 from the review of the second
-landing, and S1 to S5 from the review of the search and the drawn
-feedback network before their design. The covering runs are rows of
+landing, S1 to S5 from the review of the search and the drawn
+feedback network before their design, and T1 to T5 from the review of
+the third landing. The covering runs are rows of
 ``signoff/calla_sink.toml`` unless the table says otherwise. Those rows
 simulate cancel_array and tia_feedback as extracted from their layouts and
 every other block as its schematic.
@@ -215,8 +216,8 @@ every other block as its schematic.
      - low
      - The half unit has 17 segments, chosen from simulation, and the
        residual bound is 0.7 uA.
-     - Rows search_residual at every corner and search_residual_mismatch
-       with 30 samples at tt.
+     - Rows search_residual at every corner, and search_threshold and
+       search_threshold_mismatch (finding T1).
    * - S4
      - The blocks table contradicted the drawn feedback network's
        section.
@@ -234,6 +235,59 @@ every other block as its schematic.
      - low
      - The pair is pfet_01v8_lvt with its n-well on the common source.
      - The search rows at ss_cold, and row cmp_offset at ss_cold.
+   * - T1
+     - No row saw a search threshold error of up to about 0.25 unit. A half
+       unit of 11 segments put every threshold 0.245 unit high, and every
+       search row still passed, because each light of the rows lay either
+       within 0.2 unit of a threshold or at least 0.3 unit from one.
+     - medium
+     - A static bench (benches/search_threshold.sp) holds each trial of
+       the search in the whole circuit and gives its threshold error in
+       units, held to the plan's 0.16 unit at every threshold and corner
+       and to 0.1 unit with 30 samples at 6.5 uA. Row search_code gains
+       lights 0.2 unit from a threshold on the side that rounds (1.3, 3.7,
+       5.7 and 6.3 uA).
+     - Rows search_threshold, search_threshold_mismatch and search_code,
+       and fault half_unit_short (row search_threshold). With the
+       11-segment half unit on a patched copy at tt, the threshold bench
+       gave 0.216 to 0.239 unit at trials 1, 4 and 7, and the search bench
+       found 3 at 3.7 uA and 5 at 5.7 uA, which row search_code misses.
+   * - T2
+     - Row supply_sensitivity held only because the bench's ISINK was an
+       ideal current. A real source's output resistance to VDD carries the
+       supply ripple into IN one to one at full code.
+     - medium
+     - The datasheet asks at least 1 GOhm of the host's ISINK source and
+       100 MOhm of its IBIAS source, and host.spice gives both bench
+       currents those resistances.
+     - Row supply_sensitivity, with the ideal-source figure printed beside
+       it by the same bench.
+   * - T3
+     - The locked ratio row holds the unit drains at VCM, while in the
+       circuit the cascodes set the unit VDS to about 0.14 V, so the
+       circuit's own unit error was not held by any row.
+     - low
+     - The offset bench reads each unit's current through its cascode
+       in the whole circuit at CANCEL=7 with 7 uA.
+     - Rows unit_error_circuit and unit_error_circuit_mismatch.
+   * - T4
+     - Records contradicted the design. A failure note named a .nodeset
+       where search_cmp uses an .ic on q, the CI time was stated without
+       the machine, and CLK was given only as 1 MHz.
+     - low
+     - The note, the CI time (datasheet section 10) and the CLK range
+       (datasheet section 2) were corrected.
+     - ``make clk_range``, the search bench at 2 MHz at ss_cold.
+   * - T5
+     - Beat mode with the spacing compressed picked the neighbouring code
+       near a threshold at every crossing (3.35 uA gave 4 and 5.62 uA gave
+       5), because 64 votes over about one period of the pulse resolve the
+       median only to a few votes.
+     - low
+     - The datasheet states beat mode's resolution of the median in the
+       host's choice between the modes.
+     - The search bench in both modes at the crossings (``make
+       crossings``).
 
 2 Crossings
 -----------

@@ -46,9 +46,11 @@ Comparator latch held at its midpoint
    low, and before any strobe the operating point found the latch's
    metastable midpoint (q at 0.72 V at tt), which a noiseless transient
    never leaves, so both NAND gates conducted. A silicon latch leaves that
-   point within nanoseconds. A .nodeset on q inside search_cmp starts the
-   simulation from one of its stable states, and the idle current is
-   0.02 nA.
+   point within nanoseconds. An .ic on q inside search_cmp holds q low
+   while each transient finds its start, and the idle current is 0.02 nA.
+   A .nodeset was tried first and does not serve, because ngspice drops it
+   when the operating point falls back to gmin stepping. A plain .op still
+   shows the midpoint, so the idle current is read from a transient.
 
 Feedback resistor body on a global node
    tia_feedback had no vss pin, so its res_high_po bodies were tied to node 0
@@ -169,6 +171,17 @@ Curves not redrawn
    every search row on the one light drawn there and exits 1, as in
    ``make search``. That run now goes on past its exit code, and the
    plotting steps after it read the run's own files.
+
+Threshold read from a transient operating point
+   The first signoff run of benches/search_threshold.sp gave +0.062 unit at
+   ss_cold in one of 30 mismatch samples, where the others lay near
+   -0.04. Newton, gmin stepping and source stepping had all failed at the
+   sweep's first light (6.4 uA), and ngspice's fallback transient
+   operating point left OUT 70 mV short of DC, so the transimpedance read
+   -131 kOhm. With 100 source steps the point converges, and the sample
+   reads -0.037 unit. The deck now also refuses a sweep whose three points
+   do not lie on one line of 100 kOhm to 400 kOhm, and the static testmode
+   deck refuses a bowed VTEST sweep in the same way.
 
 3 Layout
 --------

@@ -18,7 +18,7 @@ from calla import rawfile  # noqa: E402
 def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
-    plot = rawfile.read(Path(sys.argv[1]) / "testmode.raw")
+    plot = rawfile.read(Path(sys.argv[1]) / "testmode_sequence.raw")
     time = plot["time"].real * 1e6
     figure, (analog, gates) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True,
                                            gridspec_kw={"height_ratios": [3, 1]})
