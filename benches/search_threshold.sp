@@ -16,10 +16,11 @@ calla-sink search threshold bench
 .param half_on  = 1
 .csparam light_ua = {trial - 0.5}
 
-* With the comparator's pair unpowered, Newton and gmin stepping can miss
-* the operating point near OUT = VCM, and ngspice's fallback, a transient
-* op, then stops short of DC. Finer source stepping finds it.
-.option srcsteps=100
+* With OUT within about 15 mV of VCM, Newton, gmin stepping and source
+* stepping can all miss the operating point, and ngspice's fallback, a
+* transient op, then stops short of DC. 1 TOhm from every node to ground
+* lets each point converge, and at IN it draws under 1 pA.
+.option rshunt=1e12
 
 vsupply  vdd  0  {vdd}
 iph      vcm  in  dc {iph_dc}

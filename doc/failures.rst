@@ -178,10 +178,15 @@ Threshold read from a transient operating point
    -0.04. Newton, gmin stepping and source stepping had all failed at the
    sweep's first light (6.4 uA), and ngspice's fallback transient
    operating point left OUT 70 mV short of DC, so the transimpedance read
-   -131 kOhm. With 100 source steps the point converges, and the sample
-   reads -0.037 unit. The deck now also refuses a sweep whose three points
-   do not lie on one line of 100 kOhm to 400 kOhm, and the static testmode
-   deck refuses a bowed VTEST sweep in the same way.
+   -131 kOhm. With 100 source steps that point converged, but at the
+   ss_passive_low crossing trial 1 then failed the same way, with OUT
+   within 15 mV of VCM. The deck now sets rshunt to 1 TOhm from every node
+   to ground, which draws under 1 pA at IN. All 1,140 runs of the deck at
+   the three corners and the five crossings, with and without mismatch,
+   then converged without the transient fallback, and the sample reads
+   -0.037 unit. The deck also refuses a sweep whose three points do not
+   lie on one line of 100 kOhm to 400 kOhm, and the static testmode deck
+   refuses a bowed VTEST sweep in the same way.
 
 3 Layout
 --------
