@@ -148,8 +148,8 @@ plots: install gds cosim
 	$(PYTHON) tools/plot_noise.py $(PLOTS)/noise/spec/noise/tt_cancel_0.0 $(PLOTS)/noise/spec/noise/tt_cancel_7.0 doc/plots/noise_tt.png
 	$(SIM) loop --corner tt --at cancel=0,7 --at testmode=0 --out $(PLOTS)/loop
 	$(PYTHON) tools/plot_loop.py $(PLOTS)/loop/spec/loop/tt_cancel_0.0_testmode_0.0 $(PLOTS)/loop/spec/loop/tt_cancel_7.0_testmode_0.0 doc/plots/loop_tt.png
-	$(SIM) testmode_sequence --corner tt --at reset_case=0 --out $(PLOTS)/testmode
-	$(PYTHON) tools/plot_testmode.py $(PLOTS)/testmode/spec/testmode_sequence/tt_reset_case_0.0 doc/plots/testmode_tt.png
+	$(SIM) testmode_sequence --corner tt --out $(PLOTS)/testmode
+	$(PYTHON) tools/plot_testmode.py $(PLOTS)/testmode/spec/testmode_sequence/tt doc/plots/testmode_tt.png
 	-$(SIM) search --corner tt --samples 0 --at light=4.2 --at tone=0 --at beat=0 --out $(PLOTS)/search
 	$(PYTHON) tools/plot_search.py $(PLOTS)/search/spec/search/tt_beat_0.0_light_4.2_tone_0.0 doc/plots/search_tt.png
 	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png

@@ -115,15 +115,23 @@ provide, as the benches apply it.
      - in
      - 7 uA sourced from VDD into the reference leg. The pin sits at least
        0.570 V below VDD at every corner with mismatch (row vref_headroom,
-       ss_cold, extracted array), so the host's source must keep its current with 0.5 V
-       across it. ISINK reaches IN one to one at full code, so its noise
-       must stay at or below 0.7 pA/rtHz from 1 Hz to 20 kHz.
+       ss_cold, extracted array), so the host's source must keep its
+       current with 0.5 V across it. ISINK reaches IN one to one at full
+       code, so its noise must stay at or below 0.7 pA/rtHz from 1 Hz to
+       20 kHz, and its output resistance to VDD must be at least 1 GOhm,
+       because supply ripple across it flows into IN (section 5, row
+       supply_sensitivity).
    * - IBIAS
      - in
      - 2 uA sourced from VDD into the bias mirror. The pin sits at least
        1.00 V below VDD (``ibias_headroom_v`` of the offset bench run at
-       each corner with ``signoff sim``, ss_cold, extracted array), so the host's source must keep its current with 1.0 V across it. No
-       other value of IBIAS was simulated.
+       each corner with ``signoff sim``, ss_cold, extracted array), so the
+       host's source must keep its current with 1.0 V across it. Its
+       output resistance to VDD must be at least 100 MOhm. The bench's
+       100 MOhm adds about 11 nA to IBIAS, which the bias mirror scales
+       into 0.43 uA more supply current at tt (90.61 uA against 90.18 uA
+       with an ideal source, idd bench). No other value of IBIAS was
+       simulated.
    * - IN
      - in
      - summing node, into which the photocurrent flows. The benches place
@@ -141,8 +149,9 @@ provide, as the benches apply it.
        as 100 pF in parallel with 10 MOhm.
    * - CLK
      - in
-     - host clock, 1 MHz. The benches drive it with 5 ns edges through
-       1 kOhm and 0.2 pF of route.
+     - host clock, 1 MHz, and at most 2 MHz (section 4.4). The search
+       and beat-mode times scale with its period. The benches drive it
+       with 5 ns edges through 1 kOhm and 0.2 pF of route.
    * - RST_N
      - in
      - asynchronous reset, active low. It must be held low while VDD ramps
@@ -345,7 +354,8 @@ cycles (STEP) to settle before its first strobe, and CMP is taken on the
 edge that ends each strobe. The decision and the next trial's code are
 loaded on that edge, so a trial lasts 33 cycles in fast mode.
 
-The modes are given in the following table, with a 1 MHz CLK.
+The modes are given in the following table, with a 1 MHz CLK. Every
+time in it scales with the clock period.
 
 .. list-table::
    :header-rows: 1
@@ -395,9 +405,27 @@ Fast mode is for a steady light, with the LEDs off or held at a constant
 drive, and finishes in 99 us. On a pulsing light its single strobe reads
 the light of that instant, so the code can be off by one or more steps
 (design review S1). Beat mode spreads 64 strobes of each trial over about
-2 s, so the majority reads the median light of several beats. It takes
-6.2 s, which the host should spend once at start-up and after a large
-change of ambient light.
+2 s at 1 MHz, so the majority reads the median light of several beats. It
+takes 6.2 s, which the host should spend once at start-up and after a
+large change of ambient light. The spacing is 2^15 cycles, so at 2 MHz
+the strobes span about 1 s and fewer beats.
+
+Beat mode resolves the median only as finely as its 64 votes sample the
+pulse. Near the mean of a pulse the light changes fastest, so a vote or
+two moves the median by a large step. The search bench, with the spacing
+compressed so that 64 strobes span about one period of a 2 uA peak pulse,
+found 4 at 3.35 uA and 5 at 5.62 uA at every crossing (``make
+crossings``), a residual of -0.65 uA and +0.62 uA, where fast mode on the
+same steady light found the nearest code. A light within about 0.2 unit
+of a threshold can therefore take the neighbouring code in beat mode, and
+the residual then reaches about 0.65 unit. On the model's three PPG records
+(0.9, 3.4 and 6.9 uA of ambient and LED DC with 2 % perfusion, a pulse
+of about 0.1 uA peak), the real spacing spreads the votes over several
+beats, the median of the light over the search lies within 0.01 uA of
+its mean, and the search finds the nearest code at every corner (model
+bench of ``signoff run``). A host that can hold the LEDs steady during the search
+gets the nearest code from fast mode, within the threshold error of
+section 4.4.
 
 4.3 Implementation
 ~~~~~~~~~~~~~~~~~~
@@ -448,21 +476,64 @@ gives the figures in the following table.
 
 The search figures of ``signoff run`` come from benches/search.sp, the
 whole circuit with the array and the feedback network extracted and
-calla_ctrl in Icarus. A fast
-search takes 99 cycles at every corner. It finds the code nearest the
-light at every corner wherever the light lies at least 0.25 unit from a
-threshold, and 7 with 9 uA of light (rows search_code and
-search_full_scale). The lights of 0.65, 3.35, 5.62 and 6.4 uA lie within
-0.2 unit of a threshold, where either neighbour is a fair result. Up to
-7.5 uA the residual stays within 0.5 uA at every corner (row
-search_residual), and every one of 30 mismatch samples at 6.4 uA finds 6
-at tt (row search_residual_mismatch, run at tt only). The model, with a
-comparator offset of +/-9 mV at OUT, gives a worst residual of 0.55 uA
-over a steady light from 0 to 7 uA at every corner. After the search
-OUT rests within 23 mV of VCM less the residual times 200 kOhm (row
-search_rest). That holds the spread of the transimpedance over the
-corners, about 10 mV at ss_cold with 0.5 uA of residual, and the TIA's
-offset.
+calla_ctrl in Icarus. A fast search takes 99 cycles at every corner. It
+finds the code nearest the light at every corner wherever the light lies
+at least 0.25 unit from a threshold, at 1.3, 3.7, 5.7 and 6.3 uA, 0.2
+unit from a threshold on the side that rounds, and 7 with 9 uA of light
+(rows search_code and search_full_scale). The lights of 0.65, 3.35, 5.62
+and 6.4 uA lie within 0.15 unit of a threshold, where either neighbour is
+a fair result. Up to 7.5 uA the residual stays within 0.5 uA at every
+corner (row search_residual). After the search OUT rests within
+22.6 mV of VCM less the residual times 200 kOhm (row search_rest).
+That holds the spread of the transimpedance over the corners, about
+10 mV at ss_cold with 0.5 uA of residual, and the TIA's offset.
+
+Each trial's threshold has its own bench, benches/search_threshold.sp. It
+holds the whole circuit in the trial for code c (SEL at c - 1, half unit
+on, logic pins static) with c - 0.5 uA of light, and gives the light at
+which OUT meets VCM, less c - 0.5 uA, from OUT and the transimpedance
+read in the same deck. The following table gives the worst error of each
+corner over the seven trials, and with 30 mismatch samples at the top
+threshold (6.5 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trials 1 to 7, threshold error (unit)
+     - 6.5 uA, 30 samples (unit)
+   * - tt
+     - -0.006 to -0.030
+     - -0.020 to -0.038
+   * - ss_cold
+     - -0.010 to -0.035
+     - -0.026 to -0.043
+   * - ff_hot
+     - -0.003 to -0.026
+     - -0.016 to -0.035
+
+The limits are 0.16 unit at every trial (row search_threshold, the plan's
+budget) and 0.1 unit with mismatch (row search_threshold_mismatch).
+
+Every threshold lies a little low, and more so at higher codes, because
+the units run about 0.4 % below the reference leg in the circuit
+(section 5, row unit_error_circuit) and the TIA's offset adds about
+1 mV at OUT. The comparator's own offset comes on top. Its sigma is at
+most 2.11 mV (row cmp_offset), 0.011 unit at 200 kOhm. A threshold
+within 0.1 unit of 6.5 uA keeps 6.4 uA on code 6, so row
+search_threshold_mismatch holds what 30 full searches at 6.4 uA would,
+at every corner. A half unit of 11 segments in place of 17, which raises
+every threshold by about 0.24 unit, fails row search_threshold (planted
+fault half_unit_short) and row search_code at 3.7 and 5.7 uA (design
+review T1). The model, with a comparator offset of +/-9 mV at OUT, gives
+a worst residual of 0.55 uA over a steady light from 0 to 7 uA at every
+corner.
+
+Each trial settles within 2 mV in about 14.3 us at ss_cold (design
+review, third landing), so STEP = 32 cycles holds up to a CLK of about
+2 MHz. The search bench at 2 MHz at ss_cold found the nearest code at all
+14 lights of ``make search`` (0 to 9 uA) in 49.5 us (``make
+clk_range``).
 
 With 4.9 uA and a 2 uA peak pulse at 8.4 kHz, beat mode (spacing
 compressed to 2 cycles, so 64 strobes span one period of the pulse) finds
@@ -470,7 +541,10 @@ compressed to 2 cycles, so 64 strobes span one period of the pulse) finds
 at every corner, with a residual of 0.9 uA (stretch row
 search_fast_pulse, which gates nothing and is expected to miss). THD with
 the DC 0.7 unit off the code at CANCEL=5 is at most -97.3 dBc (row
-thd_search, ss_cold with 5.7 uA of DC).
+thd_search, ss_cold with 5.7 uA of DC). At the crossings between the
+signed-off corners it reaches -77.7 dBc, at ff with high passives, 1.89 V
+and 70 C, with the same 5.7 uA of DC (``make crossings``, design review
+section 2).
 
 The fast search at tt with 4.2 uA of light is shown below, from a
 ``signoff sim`` run of the same bench that ``make plots`` makes.
@@ -492,9 +566,11 @@ Every SPICE row simulates cancel_array and tia_feedback as extracted from
 their layouts (capacitance only) and every other block as its schematic
 netlist, with junction areas and estimated wire loads. The ratio bench
 holds cancel_array alone, and the leakage bench holds test_mux with
-tia_feedback. In the testmode, startup and
-search rows, calla_ctrl runs as RTL in Icarus inside ngspice, behind kit
-buffers. The comparator rows (cmp_*) simulate search_cmp alone.
+tia_feedback. In the testmode_sequence, startup and search rows,
+calla_ctrl runs as RTL in Icarus inside ngspice, behind kit buffers. The
+comparator rows (cmp_*) simulate search_cmp alone. The bench currents
+ISINK and IBIAS have 1 GOhm and 100 MOhm to VDD, the least output
+resistance that section 2 allows the host.
 
 .. include:: characteristics.rst
 
@@ -502,6 +578,52 @@ The drawn array also has its own sign-off, ``signoff run
 signoff/cancel_array.toml``, which ended SIGNOFF PASS with no DRC error,
 an LVS match of 153 devices and 9 ports, and a worst ratio error of
 0.434 % at ss_cold on the extracted netlist.
+
+Row ratio_error holds the unit drains at VCM on the array's own bench, as
+the specification defines it. In the circuit each unit's cascode holds
+its drain near 0.14 V at ss_cold, below the reference leg's VG, so the
+units run further below the reference leg. Row unit_error_circuit reads
+each unit's current through its cascode in the whole circuit at
+CANCEL=7 with 7 uA and compares it with the host's ISINK current over
+seven. It gives -0.396 % to -0.411 % over the corners, against about
+-0.20 % on the ratio bench without mismatch (the model's unit_error_pct
+at ss_cold), and at most 0.655 % with 30 mismatch samples at each corner
+(row unit_error_circuit_mismatch). That 0.4 % of 7 uA is about 5.6 mV of
+the output offset at CANCEL=7.
+
+Row supply_sensitivity gives the current into IN that moves OUT as 1 mV
+of VDD ripple does, worst from 10 Hz to 1 kHz, with the host's least
+output resistances on ISINK (1 GOhm) and IBIAS (100 MOhm). The psrr bench
+prints the same figure with ideal sources beside it, so the host's share
+shows. The following table gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CANCEL=0 (pA/mV)
+     - CANCEL=0, ideal sources (pA/mV)
+     - CANCEL=7 (pA/mV)
+     - CANCEL=7, ideal sources (pA/mV)
+   * - tt
+     - 0.159
+     - 0.143
+     - 1.034
+     - 0.232
+   * - ss_cold
+     - 0.577
+     - 0.563
+     - 0.958
+     - 0.033
+   * - ff_hot
+     - 0.213
+     - 0.172
+     - 0.919
+     - 0.300
+
+At full code ISINK reaches IN one to one, so the ripple across the host's
+1 GOhm, about 1 pA per mV, dominates. A host source of 100 MOhm would give
+about 10 pA/mV (design review T2) and fail the row.
 The drawn feedback network has its own sign-off too, ``signoff run
 signoff/tia_feedback.toml``, which ended SIGNOFF PASS with no DRC error,
 an LVS match of 25 devices and 5 ports, and Rf/Rinj from 0.1996 V/V to
@@ -553,23 +675,30 @@ network alone gives Rf/Rinj from 0.1996 V/V to 0.2005 V/V over every
 corner and 30 mismatch samples on its extraction (``signoff run
 signoff/tia_feedback.toml``, row test_ratio).
 
-The testmode bench runs the production sequence through calla_ctrl. It
-starts in normal mode at CANCEL=7 with 7 uA of light, then switches the
-light off and asserts TEST_REQ, steps VTEST, leaves test mode and turns
-the light back on. The code register holds 7 throughout, so SEL = 000 in
-test mode comes from calla_ctrl alone. The sequence at tt is shown below.
+The tester reads the ratio with the test pins static, so the testmode
+bench (benches/testmode.sp) holds TSER and TOUT high and TSHUNT low, as
+calla_ctrl does in test mode, and steps VTEST from VCM - 0.5 V to
+VCM + 0.5 V in a DC sweep with the light off. With the array and the
+feedback network extracted, the ratio lies from 0.1988 V/V to 0.2003 V/V
+over every corner and 30 mismatch samples (row test_ratio).
+
+The testmode_sequence bench runs the production sequence through
+calla_ctrl. It starts in normal mode at CANCEL=7 with 7 uA of light, then
+switches the light off and asserts TEST_REQ, steps VTEST, leaves test
+mode and turns the light back on. The code register holds 7 throughout,
+so SEL = 000 in test mode comes from calla_ctrl alone. The sequence at tt
+is shown below.
 
 .. image:: plots/testmode_tt.png
 
-The tester reads TPAD from 14 us to 19 us after each step of VTEST. In
-``signoff run``, with the array and the feedback network extracted, the
-ratio lies from 0.1983 V/V to 0.2001 V/V over every corner and 30
-mismatch samples (row test_ratio).
-S1 and S3 never conduct together in entry and exit (row
-testmode_overlap). A reset taken in a second test mode makes them conduct
-together for 0.18 ns to 0.23 ns (row testmode_reset_overlap). OUT returns
-to within 9.9 mV of its intended value 20 us after exit (row
-testmode_exit_rest).
+The tester reads TPAD from 14 us to 19 us after each step of VTEST. The
+ratio read that way lies from 0.1989 V/V to 0.1997 V/V over the corners (row
+testmode_sequence_ratio). At ss_cold it reads 0.1990 V/V against the
+static deck's 0.1995 V/V without mismatch. S1 and S3 never conduct together in
+entry and exit (row testmode_overlap). A reset taken in a second test
+mode makes them conduct together for 0.18 ns to 0.23 ns (row
+testmode_reset_overlap). OUT returns to within 7.4 mV of its intended
+value 20 us after exit (row testmode_exit_rest).
 
 8 Model
 -------
@@ -813,10 +942,150 @@ beside it, so the extracted Cf is about 4 % above the schematic's 10.0 pF
 and the loop rows see it. The other analog blocks are not drawn, and
 calla_ctrl's routed layout is the flow's own.
 
-10 Open items
+10 Verification
+---------------
+
+``make test`` runs the Python tests and then ``signoff run`` on each
+configuration in signoff/. CI (``.ci/run``) installs the tools and runs it
+on a clean clone. signoff/calla_sink.toml holds five planted faults, each
+a patch to a copy of the project that a named row must catch: a bit-2
+select wired to bit 1 (row thd_rest), every segment of the drawn feedback
+row 10 % short (row main_gain_typ), a half unit of 11 segments (row
+search_threshold), a controller that closes the series gate on the edge
+that opens the shunt (row logic_bench) and the comparator's inputs
+swapped (row search_full_scale). Each drawn block's configuration holds a
+layout fault that LVS must catch.
+
+Most of the simulation time goes to transients with calla_ctrl in
+Icarus, where every clock edge costs the solver about 30 time steps. The
+test ratio is read with the test pins static and each search threshold on
+a static bench, so their mismatch samples are operating points, and the
+sequence through calla_ctrl runs once at each corner. The following table
+gives the simulation time of the spec phase by bench, summed over the run
+folders from run.sp to run.log (``tools/run_times.py``), before and after
+that change. Both columns come from clean-clone CI runs of the two
+commits, made one after the other on the same 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs before
+     - Seconds before
+     - Runs after
+     - Seconds after
+   * - testmode
+     - 96
+     - 3,205
+     - 93
+     - 168
+   * - search
+     - 66
+     - 2,875
+     - 48
+     - 2,315
+   * - search_cmp
+     - 93
+     - 1,104
+     - 93
+     - 1,119
+   * - vcm
+     - 6
+     - 369
+     - 6
+     - 477
+   * - startup
+     - 3
+     - 173
+     - 3
+     - 172
+   * - thd
+     - 15
+     - 108
+     - 15
+     - 104
+   * - offset
+     - 90
+     - 99
+     - 93
+     - 114
+   * - ratio (cancel_array)
+     - 90
+     - 42
+     - 90
+     - 42
+   * - ratio
+     - 90
+     - 37
+     - 90
+     - 33
+   * - feedback (tia_feedback)
+     - 90
+     - 28
+     - 90
+     - 27
+   * - loop
+     - 9
+     - 21
+     - 9
+     - 27
+   * - model
+     - 15
+     - 18
+     - 15
+     - 24
+   * - main
+     - 3
+     - 15
+     - 3
+     - 18
+   * - psrr
+     - 6
+     - 10
+     - 6
+     - 16
+   * - noise
+     - 3
+     - 6
+     - 3
+     - 5
+   * - idd
+     - 1
+     - 1
+     - 1
+     - 2
+   * - leak
+     - 1
+     - 0
+     - 1
+     - 0
+   * - search_threshold
+     -
+     -
+     - 111
+     - 232
+   * - testmode_sequence
+     -
+     -
+     - 6
+     - 213
+   * - total
+     - 677
+     - 8,111
+     - 776
+     - 5,108
+
+The spec phase fell from 8,111 s to 5,108 s, 37 % less, and the CI run
+from 1,178 s to 838 s (14.0 minutes) of wall-clock time. The time of a
+run depends on the machine's load. An earlier CI run of the commit
+before the change, on the same machine, summed 6,561 s and took 954 s,
+so only runs made together are compared. search_cmp, whose bench did not change, took
+1,104 s and 1,119 s in the two runs compared.
+
+11 Open items
 -------------
 
-Every binding row and the four planted faults of signoff/calla_sink.toml
+Every binding row and the five planted faults of signoff/calla_sink.toml
 are met in ``signoff run``, and signoff/pending lists nothing open.
 Stretch row search_fast_pulse misses, as it is meant to, because it shows
 fast mode on a pulsing light (section 4.4). The points below were not
@@ -824,25 +1093,15 @@ checked or bear on the verification.
 
 * The analog blocks other than cancel_array and tia_feedback are not
   drawn, so their figures rest on estimated wire loads.
-* The crossings of section 2 of the design review were run before
-  tia_feedback was drawn, except the feedback network's own ratio.
 * IBIAS was simulated at 2 uA only, and its noise was not varied.
 * ngspice's ``.noise`` holds no shot noise of switch leakage. The model's
   leakage term (0.035 pA at tt) is the only account of it.
-* The search's mismatch row runs at tt only. The search bench compresses
-  the beat-mode spacing to 2 cycles, so the real spacing of 2^15 cycles is
-  run only in the logic bench and the model.
+* The search bench compresses the beat-mode spacing to 2 cycles, so the
+  real spacing of 2^15 cycles is run only in the logic bench and the
+  model.
 * search_cmp kicks OUT by about 10 mV (0.1 pC into the comparator bench's
   10 pF) at each strobe. It happens only during a search, and no row
   judges it apart from the search rows.
-* CI (``.ci/run`` on a clean clone) took 954 s (15.9 minutes) on an
-  8-core machine with both drawn blocks, within its aim of 30 minutes.
-  An earlier clean-clone run took 38 minutes on another 8-core machine,
-  so the time depends on the machine. The spec phase of that 954 s run
-  summed 6,545 s over its run folders (run.sp to run.log), 6,487 s of it
-  in calla_sink.toml. Most of that is the co-simulated transients of the
-  testmode (96 runs, 2,837 s) and search (66 runs, 2,084 s) benches,
-  where every clock edge costs the transient about 30 time steps.
 * A Magic DRC of the earlier 30-cell calla_ctrl GDS, run once outside the
   flow, reported 24 licon.8a errors, as standard cells checked alone do.
   It was not repeated on the present 264-cell layout. The flow's own

@@ -88,10 +88,11 @@ every other block as its schematic.
      - medium
      - SEL is 000 throughout test mode, forced by calla_ctrl.
      - The logic bench checks that tser is never high while sel is not
-       000 (row logic_bench). The testmode bench enters test mode through
-       calla_ctrl in Icarus with the code register at 7 and the light off,
-       at every corner with 30 mismatch samples (row test_ratio, 0.1989 V/V
-       worst, ss_cold).
+       000 (row logic_bench). The testmode_sequence bench enters test mode
+       through calla_ctrl in Icarus with the code register at 7 and the
+       light off at every corner (row testmode_sequence_ratio, 0.1989 V/V
+       worst, ss_cold). Row test_ratio holds the ratio with the test pins
+       static over 30 mismatch samples at every corner.
    * - R7
      - A single source at OUT misreads the phase margin.
      - medium
@@ -129,7 +130,7 @@ every other block as its schematic.
      - The tester is taken as 100 pF in parallel with 10 MOhm. test_mux
        places a 6.5 kOhm res_high_po in series with the TOUT gate.
      - Row ``phase_margin_test`` (loop bench in test mode) and the tester
-       load in the testmode bench.
+       load in the testmode benches.
 
    * - R10
      - ISINK reaches IN one to one at CANCEL=7. A plain 7 uA source's shot
@@ -187,7 +188,8 @@ every other block as its schematic.
      - low
      - Kept, because Rinj limits the current to about 0.5 uA. The
        datasheet's reset text states it.
-     - The testmode bench with reset_case = 1, row testmode_reset_overlap.
+     - The testmode_sequence bench with reset_case = 1, row
+       testmode_reset_overlap.
    * - R17
      - Supply rejection at full code was 53.6 dB at ss_cold, because the
        unit drains followed VDD through the IN-side switches.
@@ -296,9 +298,10 @@ The signed-off corners are tt, ss_cold and ff_hot. Each block's shortest
 bench was also run once, outside CI, at the crossings that the
 specification's ranges allow. ``make crossings`` runs them through
 ``review/crossings.toml``, which adds the five corners below
-(``review/crossing_corners.toml``) to the sign-off configuration. The runs used cancel_array extracted from its
-layout and every other block as its schematic, with 30 mismatch samples for
-the ratio and test-mode rows.
+(``review/crossing_corners.toml``) to the sign-off configuration, with 30
+mismatch samples for the ratio and test-ratio rows. It also runs the
+comparator, supply rejection, noise, THD, the threshold bench and the
+search in both modes.
 
 .. list-table::
    :header-rows: 1
@@ -335,8 +338,11 @@ the ratio and test-mode rows.
      - high
 
 Every block kept working and every limit was met at every crossing. The
-worst figure of each crossing is given in the following table. Row
-main_gain_typ holds tt alone and is not judged here.
+worst figure of each crossing is given in the following table, from one
+``make crossings`` run of the present circuit with cancel_array and
+tia_feedback extracted and every other block as its schematic. Row
+main_gain_typ holds tt alone and is not judged here. The comparator and
+the search ran without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -348,29 +354,35 @@ main_gain_typ holds tt alone and is not judged here.
      - ss_passive_low
      - ff_passive_high
    * - Ratio error, % (3)
-     - 0.39
-     - 0.33
-     - 0.38
-     - 0.40
-     - 0.38
+     - 0.390
+     - 0.330
+     - 0.379
+     - 0.396
+     - 0.380
    * - VDD - VG, V (0.5 min)
-     - 0.606
-     - 0.761
-     - 0.900
-     - 0.703
-     - 0.797
+     - 0.6055
+     - 0.7610
+     - 0.8996
+     - 0.7028
+     - 0.7974
    * - Test-switch leakage, pA (100)
-     - 0.38
-     - 0.38
-     - 0.29
-     - 0.11
-     - 0.20
-   * - Test ratio through calla_ctrl, V/V (0.196 to 0.204)
+     - 0.382
+     - 0.382
+     - 0.290
+     - 0.110
+     - 0.202
+   * - Test ratio, test pins held, 30 samples, V/V (0.196 to 0.204)
+     - 0.1988 to 0.2001
      - 0.1989 to 0.2003
      - 0.1990 to 0.2004
-     - 0.1991 to 0.2005
-     - 0.1989 to 0.2002
-     - 0.1991 to 0.2004
+     - 0.1988 to 0.2001
+     - 0.1990 to 0.2003
+   * - Test ratio through calla_ctrl, V/V (0.196 to 0.204)
+     - 0.1988
+     - 0.1997
+     - 0.1998
+     - 0.1995
+     - 0.1988
    * - Rf/Rinj of the feedback network alone, V/V (0.196 to 0.204)
      - 0.1996 to 0.2005
      - 0.1996 to 0.2005
@@ -384,23 +396,23 @@ main_gain_typ holds tt alone and is not judged here.
      - 0
      - 0
    * - Phase margin, deg (55 min)
-     - 79.1
-     - 72.2
-     - 75.1
-     - 74.0
-     - 80.3
+     - 78.2
+     - 71.2
+     - 74.2
+     - 73.0
+     - 79.6
    * - Bandwidth, kHz (40 min)
-     - 63.6
-     - 105.7
-     - 109.8
-     - 113.4
-     - 61.6
+     - 61.1
+     - 100.4
+     - 104.4
+     - 107.8
+     - 59.3
    * - Start-up with calla_ctrl reset, ms (2)
-     - 0.033
-     - 0.025
-     - 0.024
-     - 0.023
-     - 0.034
+     - 0.0338
+     - 0.0251
+     - 0.0243
+     - 0.0239
+     - 0.0345
    * - Transimpedance, kOhm (160 to 240)
      - 229.1
      - 177.2
@@ -408,32 +420,149 @@ main_gain_typ holds tt alone and is not judged here.
      - 164.1
      - 236.5
    * - Output offset, mV (+/-100)
-     - -4.3
-     - -3.0
-     - -2.8
-     - -3.1
-     - -4.3
+     - -7.00
+     - -6.37
+     - -6.28
+     - -6.89
+     - -6.54
    * - VCM range, mV (50 min)
      - 350
-     - 280
+     - 270
      - 400
-     - 340
+     - 400
      - 260
+   * - search_cmp offset without mismatch, mV (+/-3)
+     - -0.651
+     - -0.951
+     - -1.351
+     - -0.551
+     - -1.351
+   * - search_cmp decision time, ns (200)
+     - 80.0
+     - 62.7
+     - 41.2
+     - 81.0
+     - 47.0
+   * - search_cmp idle current, nA (1)
+     - 0.0271
+     - 0.0327
+     - 0.0257
+     - 0.0223
+     - 0.0365
+   * - search_cmp kickback at OUT, mV (no row)
+     - 7.91
+     - 11.86
+     - 13.42
+     - 4.48
+     - 16.78
+   * - search_cmp kickback at VCM, mV (no row)
+     - 6.46
+     - 11.15
+     - 15.16
+     - 5.59
+     - 14.90
+   * - Supply sensitivity, worst of CANCEL 0 and 7, pA/mV (2)
+     - 1.330
+     - 1.010
+     - 0.991
+     - 0.850
+     - 0.976
+   * - Supply sensitivity with ideal bench currents, worst of CANCEL 0 and 7, pA/mV (no row)
+     - 0.349
+     - 0.240
+     - 0.295
+     - 0.748
+     - 0.269
+   * - Input noise at CANCEL=7, pA (250)
+     - 123.7
+     - 142.9
+     - 128.9
+     - 130.9
+     - 122.0
+   * - Input noise with the host allowance, pA (250)
+     - 158.4
+     - 173.7
+     - 162.5
+     - 164.0
+     - 157.0
+   * - THD at CANCEL=5, worst of residual 0, +/-0.5 and +/-0.7 uA, dBc (-60)
+     - -82.1
+     - -102.0
+     - -111.3
+     - -112.9
+     - -77.7
+   * - Residual of the worst THD, uA
+     - +0.7
+     - +0.7
+     - +0.7
+     - +0.7
+     - +0.7
+   * - Search threshold error, worst of trials 1 to 7, unit (+/-0.16)
+     - -0.028
+     - -0.026
+     - -0.032
+     - -0.036
+     - -0.027
+   * - The same with 30 samples at each trial, unit (+/-0.1 at 6.5 uA)
+     - -0.037
+     - -0.035
+     - -0.042
+     - -0.046
+     - -0.035
+   * - Fast-mode search, worst code error at 0, 1.3, 2.0, 3.7, 4.2, 5.7, 6.0, 6.3 and 7.5 uA (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Fast-mode search, worst residual from 0 to 7.5 uA, uA (+/-0.7)
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.50
+   * - Fast-mode search, worst rest from 0 to 7.5 uA, mV (+/-100)
+     - -28.4
+     - -13.6
+     - -16.6
+     - -19.2
+     - -32.5
+   * - Fast-mode search, code at 9.0 uA (7)
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+   * - Pulsed light, code in beat mode at 3.35, 4.9 and 5.62 uA
+     - 4, 5, 5
+     - 4, 5, 5
+     - 4, 5, 5
+     - 4, 5, 5
+     - 4, 5, 5
+   * - Pulsed light, code in fast mode at 3.35, 4.9 and 5.62 uA
+     - 4, 4, 4
+     - 4, 4, 4
+     - 4, 4, 4
+     - 4, 4, 4
+     - 4, 4, 4
 
 The closest approach is the transimpedance at ff_passive_high, 1.5 %
 inside its upper limit, where the res_high_po of Rf is at its high corner
-and hot. The VCM range is capped at 400 mV by the sweep. The test-ratio
-and start-up rows were run again once calla_ctrl drove the benches
-(testmode and startup through d_cosim), and the table holds those runs.
-Start-up now includes the reset release at 20 us and the code reaching SEL
-at 23.5 us, so it reads longer than the first runs with static pins.
+and hot. The worst THD at a crossing, -77.7 dBc, comes with the search's
+largest residual (+0.7 uA, 5.7 uA of DC at CANCEL=5) at ff_passive_high.
+The VCM range is capped at 400 mV
+by the sweep. The supply sensitivity includes the host's 1 GOhm on ISINK.
 
-Every row above except Rf/Rinj was run before the feedback network was
-drawn, with tia_feedback as its schematic. The Rf/Rinj row is the
-feedback bench alone on the extracted network
-(``review/crossings_feedback.toml``), 30 samples at each crossing. The
-samples draw the same resistor mismatch at every crossing, so the spread
-is the same at each.
+On the pulsed light (2 uA peak at 8.4 kHz, spacing compressed to 2
+cycles), beat mode found 4 at 3.35 uA and 5 at 5.62 uA at every crossing,
+the neighbouring code of the median light (finding T5), and 5 at 4.9 uA.
+Fast mode found 4 at all three lights, as row search_fast_pulse shows at
+the signed-off corners. The search threshold rows were run again with
+the final deck, which puts 1 TOhm to ground on each node (Design
+failures, section 2), after the first run's deck fell back to a
+transient operating point at ss_passive_low, trial 1. The Rf/Rinj row is the feedback bench alone on
+the extracted network (``review/crossings_feedback.toml``), 30 samples at
+each crossing, which draw the same resistor mismatch at every crossing.
 
 3 Checked and found sound
 -------------------------
@@ -441,6 +570,8 @@ is the same at each.
 Signal polarity, unit drain headroom, OUT swing at high resistance, the Rf
 spread over corners, the closed-loop bandwidth at ss_cold, the T-switch with
 the tester pin at either rail, code-change glitches, supply current and
-test-ratio mismatch were worked through and found sound. The CI time was
-found sound before the search was added. It is no longer, as section 10 of
-the datasheet states.
+test-ratio mismatch were worked through and found sound. The CI time grew
+with the search. With the test ratio and the search thresholds read on
+static benches, the spec phase takes 37 % less simulation time than
+before, and a clean-clone CI run took 838 s on 8 cores (datasheet
+section 10).

@@ -28,21 +28,15 @@ def test_sums_by_bench(tmp_path):
     assert times == {"search": (2, 75.0), "offset": (1, 2.0), "model": (1, 7.0)}
 
 
-def test_table_puts_the_longest_first(tmp_path):
-    make_run(tmp_path, "offset/tt", 0, 5)
-    make_run(tmp_path, "search/tt", 0, 50)
+@pytest.mark.parametrize("offset_end, search_end", [(5, 50), (50, 5)])
+def test_table_puts_the_longest_first(tmp_path, offset_end, search_end):
+    make_run(tmp_path, "offset/tt", 0, offset_end)
+    make_run(tmp_path, "search/tt", 0, search_end)
     rows = run_times.table(run_times.bench_times(tmp_path)).splitlines()
-    assert rows[2] == "| search | 1 | 50 |"
-    assert rows[3] == "| offset | 1 | 5 |"
+    longest, shortest = sorted([("offset", offset_end), ("search", search_end)], key=lambda item: -item[1])
+    assert rows[2] == f"| {longest[0]} | 1 | {longest[1]} |"
+    assert rows[3] == f"| {shortest[0]} | 1 | {shortest[1]} |"
     assert rows[4] == "| total | 2 | 55 |"
-
-
-def test_table_in_the_other_order(tmp_path):
-    make_run(tmp_path, "offset/tt", 0, 50)
-    make_run(tmp_path, "search/tt", 0, 5)
-    rows = run_times.table(run_times.bench_times(tmp_path)).splitlines()
-    assert rows[2] == "| offset | 1 | 50 |"
-    assert rows[3] == "| search | 1 | 5 |"
 
 
 def test_run_without_log_fails(tmp_path):

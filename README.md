@@ -37,21 +37,21 @@ The figures below come from `signoff run signoff/calla_sink.toml`, in which canc
 | unit-to-reference ratio error | at most 3 % | 0.43 % | ss_cold, mismatch | array |
 | input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 142.9 pA | ff_hot | array and feedback network |
 | input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 173.7 pA | ff_hot | array and feedback network |
-| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.9 dBc | ff_hot | array and feedback network |
+| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.8 dBc | ff_hot | array and feedback network |
 | THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.7 dBc | ss_cold | array and feedback network |
 | TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 71.2 deg | ff_hot | array and feedback network |
 | TIA phase margin in test mode, tester on TPAD | at least 55 deg | 75.7 deg | ff_hot | array and feedback network |
 | closed-loop bandwidth | at least 40 kHz | 63.8 kHz | ss_cold | array and feedback network |
 | test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot | feedback network |
-| supply current, ISINK and IBIAS included | at most 160 uA | 90.2 uA | tt | array and feedback network |
+| supply current, ISINK and IBIAS included | at most 160 uA | 90.6 uA | tt | array and feedback network |
 | residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | array and feedback network |
 | residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | array and feedback network |
-| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.3 mV | ss_cold | array and feedback network |
-| output offset from an operating point | within 100 mV | -9.2 mV | ss_cold, mismatch | array and feedback network |
+| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.2 mV | ss_cold | array and feedback network |
+| output offset from an operating point | within 100 mV | -9.1 mV | ss_cold, mismatch | array and feedback network |
 | VDD - VG left to the host's ISINK source | at least 0.5 V | 0.570 V | ss_cold, mismatch | array |
 | VCM span with transimpedance within 1 % | at least +/-50 mV | +/-270 mV | ff_hot | array and feedback network |
 | start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.032 ms | ss_cold | array and feedback network |
-| test-mode ratio, entered through calla_ctrl from code 7 | 0.196 to 0.204 V/V | 0.1983 V/V | ss_cold, mismatch | array and feedback network |
+| test-mode ratio with the test pins held | 0.196 to 0.204 V/V | 0.1988 V/V | ss_cold, mismatch | array and feedback network |
 | Rf/Rinj of the feedback network alone at DC (signoff/tia_feedback.toml) | 0.196 to 0.204 V/V | 0.2005 V/V | ss_cold, mismatch | feedback network |
 | time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | array and feedback network |
 | model against transistor noise, CANCEL=7 | within 1.5 dB | 0.038 dB | ff_hot | model; array and feedback network |
@@ -64,14 +64,18 @@ The project's own rows for the search, the comparator, supply rejection and the 
 | figure | limit | worst | where | extracted |
 |---|---|---|---|---|
 | search residual, fast mode, steady light from 0 to 7.5 uA | within 0.7 uA | 0.5 uA | every corner, 7.5 uA | array and feedback network |
-| search residual with mismatch, 6.4 uA | within 0.7 uA | 0.4 uA, code 6 in every sample | tt, 30 samples | array and feedback network |
-| found code against the nearest code, at least 0.25 unit from a threshold | equal | equal | every corner | array and feedback network |
+| search threshold error, each trial with the logic pins static | within 0.16 unit | -0.035 unit | ss_cold, 6.5 uA | array and feedback network |
+| search threshold error with mismatch, 6.5 uA | within 0.1 unit | -0.043 unit | ss_cold, 30 samples | array and feedback network |
+| found code against the nearest code, at least 0.25 unit from a threshold and at 1.3, 3.7, 5.7 and 6.3 uA | equal | equal | every corner | array and feedback network |
 | found code with 9 uA of light | 7 | 7 | every corner | array and feedback network |
 | OUT after the search, less its intended value | within 100 mV | -22.8 mV | ss_cold, 7.5 uA | array and feedback network |
 | beat-mode code, 4.9 uA with a 2 uA peak pulse, spacing compressed to 2 cycles | 5 | 5 | every corner | array and feedback network |
 | fast-mode code on the same light (stretch, shown to miss) | 5 | 4 | every corner | array and feedback network |
 | THD with the DC 0.7 unit off the code, CANCEL=5 | at most -60 dBc | -97.3 dBc | ss_cold | array and feedback network |
-| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7 | at most 2 pA/mV | 0.56 pA/mV | ss_cold, CANCEL=0 | array and feedback network |
+| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7, host sources of 1 GOhm (ISINK) and 100 MOhm (IBIAS) | at most 2 pA/mV | 1.03 pA/mV (0.56 pA/mV with ideal sources) | tt, CANCEL=7 | array and feedback network |
+| unit current through its cascode against the reference leg's seventh, CANCEL=7 with 7 uA | at most 3 % | 0.41 % | ss_cold | array and feedback network |
+| the same with mismatch | at most 3 % | 0.66 % | ff_hot, 30 samples | array and feedback network |
+| test-mode ratio read through calla_ctrl's sequence | 0.196 to 0.204 V/V | 0.1989 V/V | ss_cold | array and feedback network |
 | comparator offset sigma | at most 3 mV | 2.11 mV | ff_hot, 30 samples | none (search_cmp alone) |
 | comparator decision at 1 mV | at most 200 ns | 81.0 ns | ss_cold | none (search_cmp alone) |
 | comparator idle current | at most 1 nA | 0.036 nA | ff_hot | none (search_cmp alone) |
@@ -90,7 +94,7 @@ The main bench at tt shows OUT following the residual with the 7 uA of DC cancel
 
 `signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
 
-`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists nothing open. `.ci/run` on a clean clone with both drawn blocks took 954 s (15.9 minutes) on this 8-core machine, within the 30 minutes aimed at, and its spec phase summed 6,545 s over the run folders (run.sp to run.log). An earlier clean-clone run, before the feedback network was drawn, took 38 minutes on another 8-core machine. Its four planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
+`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists nothing open. `.ci/run` on a clean clone took 838 s (14.0 minutes) on this 8-core machine, against 1,178 s for the commit before the static test-ratio and threshold benches in a run made just after it, and the spec phase summed 5,108 s over the run folders (run.sp to run.log) against 8,111 s, 37 % less (datasheet section 10). Its five planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a half unit of 11 segments that raises every search threshold by about 0.24 unit (row search_threshold), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
 
 ### 1.1 Array layout
 
@@ -132,11 +136,11 @@ The benches hold the IP to the conditions in the following table.
 | OUT load | 2 pF sampling stage |
 | tester on TPAD | 100 pF in parallel with 10 MOhm to ground, assumed |
 | VCM | 0.80 V from the host reference through 50 Ohm |
-| ISINK | 7 uA host current into the reference leg, with compliance down to VDD - 0.5 V and at most 0.7 pA/rtHz from 1 Hz to 20 kHz; the bench source holds its current down to 0.1 V, so row vref_headroom holds VDD - VG at 0.5 V or more |
-| IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance in the bench |
-| SEL, HALF, STROBE, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode, startup and search benches; VDD-referred logic levels through 1 kOhm in the others, with HALF and STROBE low |
+| ISINK | 7 uA host current into the reference leg, with compliance down to VDD - 0.5 V, at most 0.7 pA/rtHz from 1 Hz to 20 kHz and at least 1 GOhm of output resistance to VDD; the bench source holds its current down to 0.1 V, so row vref_headroom holds VDD - VG at 0.5 V or more, and has 1 GOhm to VDD |
+| IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance and 100 MOhm to VDD in the bench |
+| SEL, HALF, STROBE, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode_sequence, startup and search benches; VDD-referred logic levels through 1 kOhm in the others, with STROBE low and HALF low except in the search-threshold bench |
 | CMP | read by a kit buffer (sky130_fd_sc_hd__buf_1) in every bench, and by calla_ctrl behind it where calla_ctrl runs |
-| CLK, RST_N, CODE, TEST_REQ, SEARCH, BEAT | host levels with 5 ns edges through 1 kOhm and 0.2 pF into kit input buffers; CLK at 1 MHz, stopped after 200 cycles in the start-up bench once the code has reached SEL |
+| CLK, RST_N, CODE, TEST_REQ, SEARCH, BEAT | host levels with 5 ns edges through 1 kOhm and 0.2 pF into kit input buffers; CLK at 1 MHz (2 MHz in `make clk_range`), stopped after 200 cycles in the start-up bench once the code has reached SEL |
 | search spacing | calla_ctrl is compiled with SPACING = 2 cycles in place of 2^15 for the search bench, with an 8.4 kHz pulse in beat mode |
 
 The noise bench adds the host's 0.7 pA/rtHz to ISINK through a noiseless source and reports the IP's own figure without it (row noise) and with it (row noise_host).
@@ -169,8 +173,8 @@ The other targets are listed below.
 |---|---|
 | `make corners CANCEL=7` | main, noise and loop benches at every corner |
 | `make noise CANCEL=7 CORNER=ff_hot` | integrated input noise without and with the host's ISINK allowance, and its split by source (array, Rf, op-amp, switches, host ISINK), each thermal and flicker; the extracted array is one term, and `signoff sim signoff/calla_sink.toml noise --schematic` splits its units from its reference leg |
-| `make mc` | ratio and testmode benches with 30 fixed-seed mismatch samples at every corner |
-| `make testmode` | the production test sequence through calla_ctrl at every corner, and the loop in test mode |
+| `make mc` | ratio, static testmode and search-threshold benches with 30 fixed-seed mismatch samples at every corner |
+| `make testmode` | the test ratio with the test pins held, the production test sequence through calla_ctrl at every corner, and the loop in test mode |
 | `make tables` | regenerates the gm/ID tables in `tables/gmid` |
 | `make plots` | reruns the main, noise, loop, testmode and search benches and the model and redraws the datasheet's curves in `doc/plots/` (installs matplotlib) |
 | `make characteristics` | writes the datasheet's table `doc/characteristics.rst` from the last `signoff run signoff/calla_sink.toml` |
@@ -178,11 +182,12 @@ The other targets are listed below.
 | `make centroid` | the gradient study of the array's placement |
 | `make feedback` | draws `build/gds/tia_feedback.gds`, runs `signoff run signoff/tia_feedback.toml` and redraws `doc/plots/tia_feedback.png` |
 | `make feedback_centroid` | the gradient study of the feedback row's placement |
-| `make crossings` | each block's shortest bench at the five crossings between the signed-off corners, recorded in the design review |
+| `make crossings` | each block's shortest bench, the comparator, supply rejection, noise, THD and the search in both modes at the five crossings between the signed-off corners, recorded in the design review |
 | `make loopcheck` | the loop broken at OUT by one source, beside Tian's method, at tt |
 | `make model CORNER=ss_cold` | fits the model at that corner from block runs, compares it with the whole circuit's noise at CANCEL=7 and 3, runs a beat-mode search at the start of each PPG record, prints its parameters and figures, keeps them in `build/model/` and draws a PPG record into `doc/plots/model_ppg.png` |
 | `make linearity` | the cancellation error of every code over 30 mismatch samples at every corner, from the model, into `build/model/linearity.md` |
-| `make search` | the cancellation search through calla_ctrl at every corner: ten steady lights in fast mode, then a pulsing light in beat mode and in fast mode |
+| `make search` | the cancellation search through calla_ctrl at every corner: fourteen steady lights in fast mode, then a pulsing light in beat mode and in fast mode, and each trial's threshold on the static bench |
+| `make clk_range` | the fast search at ss_cold with CLK at 2 MHz |
 | `make psrr` | supply rejection referred to IN at CANCEL=0 and 7 at every corner |
 | `make logic` | the controller's self-checking bench and reset test in Icarus |
 | `make flow` | calla_ctrl through the stock OpenROAD flow into `build/flow`, with its route violations and slack |
@@ -197,8 +202,8 @@ The other targets are listed below.
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for calla_ctrl |
 | `layout/` | the drawing scripts of the array and the feedback network, their shared shapes and device-cell runner (`drawing.py`), and the Magic scripts for their device cells |
 | `review/` | the configurations of the crossings runs and their corners |
-| `calla/` | noise integration, THD, the gain fit, the placement tables and the gradient studies of both drawn blocks, and the model with its block runs, PPG records and search |
-| `tools/` | the gm/ID script, the plot scripts and the generator of the datasheet's table |
+| `calla/` | noise integration, THD, the gain fit, the placement tables and the gradient studies of both drawn blocks, and the model (equations in `model.py`) with its block runs, PPG records and search; `python3 -m calla.bench` is the model bench's command line |
+| `tools/` | the gm/ID script, the plot scripts, the generator of the datasheet's table and the run-time sum of a sign-off run by bench (`run_times.py`) |
 | `tests/` | known-answer tests of the calla package, the model, the datasheet's table and the placements of both drawn blocks; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the front end and the two drawn blocks, the locked limits and the pending list |
 | `tables/gmid/` | gm/ID tables generated by `tools/gmid.py` |
