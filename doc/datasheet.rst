@@ -423,9 +423,9 @@ the residual then reaches about 0.65 unit. On the model's three PPG records
 of about 0.1 uA peak), the real spacing spreads the votes over several
 beats, the median of the light over the search lies within 0.01 uA of
 its mean, and the search finds the nearest code at every corner (model
-bench of ``signoff run``). A host that can hold the LEDs steady during the search
-gets the nearest code from fast mode, within the threshold error of
-section 4.4.
+bench of ``signoff run``). A host that can hold the LEDs steady during
+the search gets the nearest code from fast mode, within the threshold
+error of section 4.4.
 
 4.3 Implementation
 ~~~~~~~~~~~~~~~~~~
@@ -581,8 +581,9 @@ an LVS match of 153 devices and 9 ports, and a worst ratio error of
 
 Row ratio_error holds the unit drains at VCM on the array's own bench, as
 the specification defines it. In the circuit each unit's cascode holds
-its drain near 0.14 V at ss_cold, below the reference leg's VG, so the
-units run further below the reference leg. Row unit_error_circuit reads
+the unit's VDS near 0.14 V at ss_cold (design review T3), far below the
+VDS of the diode-connected reference leg, so the units run further below
+the reference leg. Row unit_error_circuit reads
 each unit's current through its cascode in the whole circuit at
 CANCEL=7 with 7 uA and compares it with the host's ISINK current over
 seven. It gives -0.396 % to -0.411 % over the corners, against about
