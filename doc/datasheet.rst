@@ -1095,6 +1095,13 @@ checked or bear on the verification.
 * The analog blocks other than cancel_array and tia_feedback are not
   drawn, so their figures rest on estimated wire loads.
 * IBIAS was simulated at 2 uA only, and its noise was not varied.
+* The THD run at ss_cold with 5.7 uA of DC at CANCEL=5 starts from
+  ngspice's transient operating point, because Newton, gmin stepping and
+  source stepping fail there. It did not before the bench currents
+  gained their source resistance. The run settles for 1 ms before it measures, its
+  rest lies 19.0 mV from the intended point (row thd_search_rest) and
+  its -97.2 dBc fits the other corners, but no operating point of that
+  run was found directly.
 * ngspice's ``.noise`` holds no shot noise of switch leakage. The model's
   leakage term (0.035 pA at tt) is the only account of it.
 * The search bench compresses the beat-mode spacing to 2 cycles, so the
