@@ -24,7 +24,7 @@ rvcm     vcm_src  vcm    50
 * source does, so a supply ramp never drives a pin above VDD. Each has
 * the output resistance to VDD that the datasheet asks of the host:
 * ISINK reaches IN one to one at full code, so its resistance carries
-* supply ripple straight into the input; IBIAS reaches OUT only through
+* supply ripple straight into the input. IBIAS reaches OUT only through
 * the op-amp's bias.
 .param r_isink_host = 1g
 .param r_ibias_host = 100meg
