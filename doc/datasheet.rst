@@ -130,7 +130,8 @@ provide, as the benches apply it.
        output resistance to VDD must be at least 100 MOhm. The bench's
        100 MOhm adds about 11 nA to IBIAS, which the bias mirror scales
        into 0.43 uA more supply current at tt (90.61 uA against 90.18 uA
-       with an ideal source, idd bench). No other value of IBIAS was
+       with an ideal source, ``signoff sim`` of the idd bench at tt, array
+       and feedback network extracted). No other value of IBIAS was
        simulated.
    * - IN
      - in
@@ -415,15 +416,16 @@ pulse. Near the mean of a pulse the light changes fastest, so a vote or
 two moves the median by a large step. The search bench, with the spacing
 compressed so that 64 strobes span about one period of a 2 uA peak pulse,
 found 4 at 3.35 uA and 5 at 5.62 uA at every crossing (``make
-crossings``), a residual of -0.65 uA and +0.62 uA, where fast mode on the
+crossings``, array and feedback network extracted), a residual of -0.65 uA and +0.62 uA, where fast mode on the
 same steady light found the nearest code. A light within about 0.2 unit
 of a threshold can therefore take the neighbouring code in beat mode, and
 the residual then reaches about 0.65 unit. On the model's three PPG records
 (0.9, 3.4 and 6.9 uA of ambient and LED DC with 2 % perfusion, a pulse
 of about 0.1 uA peak), the real spacing spreads the votes over several
 beats, the median of the light over the search lies within 0.01 uA of
-its mean, and the search finds the nearest code at every corner (model
-bench of ``signoff run``). A host that can hold the LEDs steady during
+its mean, and the search finds the nearest code at every corner (the
+model, with parameters fitted at each corner in the model bench of
+``signoff run``). A host that can hold the LEDs steady during
 the search gets the nearest code from fast mode, within the threshold
 error of section 4.4.
 
@@ -494,7 +496,8 @@ on, logic pins static) with c - 0.5 uA of light, and gives the light at
 which OUT meets VCM, less c - 0.5 uA, from OUT and the transimpedance
 read in the same deck. The following table gives the worst error of each
 corner over the seven trials, and with 30 mismatch samples at the top
-threshold (6.5 uA).
+threshold (6.5 uA), from ``signoff run`` with the array and the feedback
+network extracted.
 
 .. list-table::
    :header-rows: 1
@@ -512,8 +515,8 @@ threshold (6.5 uA).
      - -0.003 to -0.026
      - -0.016 to -0.035
 
-The limits are 0.16 unit at every trial (row search_threshold, the plan's
-budget) and 0.1 unit with mismatch (row search_threshold_mismatch).
+The limits are 0.16 unit at every trial (row search_threshold, the
+threshold budget of the architecture, section 8) and 0.1 unit with mismatch (row search_threshold_mismatch).
 
 Every threshold lies a little low, and more so at higher codes, because
 the units run about 0.4 % below the reference leg in the circuit
@@ -533,7 +536,8 @@ Each trial settles within 2 mV in about 14.3 us at ss_cold (design
 review, third landing), so STEP = 32 cycles holds up to a CLK of about
 2 MHz. The search bench at 2 MHz at ss_cold found the nearest code at all
 14 lights of ``make search`` (0 to 9 uA) in 49.5 us (``make
-clk_range``).
+clk_range``, a ``signoff sim`` run with the array and the feedback
+network extracted).
 
 With 4.9 uA and a 2 uA peak pulse at 8.4 kHz, beat mode (spacing
 compressed to 2 cycles, so 64 strobes span one period of the pulse) finds
@@ -583,9 +587,9 @@ Row ratio_error holds the unit drains at VCM on the array's own bench, as
 the specification defines it. In the circuit each unit's cascode holds
 the unit's VDS near 0.14 V at ss_cold (design review T3), far below the
 VDS of the diode-connected reference leg, so the units run further below
-the reference leg. Row unit_error_circuit reads
-each unit's current through its cascode in the whole circuit at
-CANCEL=7 with 7 uA and compares it with the host's ISINK current over
+the reference leg. Row unit_error_circuit reads each unit's current
+through its cascode in the whole circuit (``signoff run``, array and
+feedback network extracted) at CANCEL=7 with 7 uA and compares it with the host's ISINK current over
 seven. It gives -0.396 % to -0.411 % over the corners, against about
 -0.20 % on the ratio bench without mismatch (the model's unit_error_pct
 at ss_cold), and at most 0.655 % with 30 mismatch samples at each corner
@@ -596,7 +600,8 @@ Row supply_sensitivity gives the current into IN that moves OUT as 1 mV
 of VDD ripple does, worst from 10 Hz to 1 kHz, with the host's least
 output resistances on ISINK (1 GOhm) and IBIAS (100 MOhm). The psrr bench
 prints the same figure with ideal sources beside it, so the host's share
-shows. The following table gives both.
+shows. The following table gives both, from ``signoff run`` with the
+array and the feedback network extracted.
 
 .. list-table::
    :header-rows: 1
@@ -679,9 +684,10 @@ signoff/tia_feedback.toml``, row test_ratio).
 The tester reads the ratio with the test pins static, so the testmode
 bench (benches/testmode.sp) holds TSER and TOUT high and TSHUNT low, as
 calla_ctrl does in test mode, and steps VTEST from VCM - 0.5 V to
-VCM + 0.5 V in a DC sweep with the light off. With the array and the
-feedback network extracted, the ratio lies from 0.1988 V/V to 0.2003 V/V
-over every corner and 30 mismatch samples (row test_ratio).
+VCM + 0.5 V in a DC sweep with the light off. In ``signoff run``, with
+the array and the feedback network extracted, the ratio lies from
+0.1988 V/V to 0.2003 V/V over every corner and 30 mismatch samples (row
+test_ratio).
 
 The testmode_sequence bench runs the production sequence through
 calla_ctrl. It starts in normal mode at CANCEL=7 with 7 uA of light, then
@@ -692,8 +698,9 @@ is shown below.
 
 .. image:: plots/testmode_tt.png
 
-The tester reads TPAD from 14 us to 19 us after each step of VTEST. The
-ratio read that way lies from 0.1989 V/V to 0.1997 V/V over the corners (row
+The tester reads TPAD from 14 us to 19 us after each step of VTEST. In
+``signoff run``, with the same blocks extracted, the ratio read that way
+lies from 0.1989 V/V to 0.1997 V/V over the corners (row
 testmode_sequence_ratio). At ss_cold it reads 0.1990 V/V against the
 static deck's 0.1995 V/V without mismatch. S1 and S3 never conduct together in
 entry and exit (row testmode_overlap). A reset taken in a second test

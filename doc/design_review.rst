@@ -245,13 +245,15 @@ every other block as its schematic.
      - medium
      - A static bench (benches/search_threshold.sp) holds each trial of
        the search in the whole circuit and gives its threshold error in
-       units, held to the plan's 0.16 unit at every threshold and corner
-       and to 0.1 unit with 30 samples at 6.5 uA. Row search_code gains
+       units, held to the architecture's 0.16 unit budget (section 8) at
+       every threshold and corner and to 0.1 unit with 30 samples at
+       6.5 uA. Row search_code gains
        lights 0.2 unit from a threshold on the side that rounds (1.3, 3.7,
        5.7 and 6.3 uA).
      - Rows search_threshold, search_threshold_mismatch and search_code,
        and fault half_unit_short (row search_threshold). With the
-       11-segment half unit on a patched copy at tt, the threshold bench
+       11-segment half unit on a patched copy at tt (``signoff sim``, array
+       and feedback network extracted), the threshold bench
        gave 0.216 to 0.239 unit at trials 1, 4 and 7, and the search bench
        found 3 at 3.7 uA and 5 at 5.7 uA, which row search_code misses.
    * - T2

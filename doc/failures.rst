@@ -181,12 +181,19 @@ Threshold read from a transient operating point
    -131 kOhm. With 100 source steps that point converged, but at the
    ss_passive_low crossing trial 1 then failed the same way, with OUT
    within 15 mV of VCM. The deck now sets rshunt to 1 TOhm from every node
-   to ground, which draws under 1 pA at IN. All 1,140 runs of the deck at
+   to ground, which draws under 1 pA at IN. All 1,196 runs of the deck at
    the three corners and the five crossings, with and without mismatch,
    then converged without the transient fallback, and the sample reads
    -0.037 unit. The deck also refuses a sweep whose three points do not
    lie on one line of 100 kOhm to 400 kOhm, and the static testmode deck
    refuses a bowed VTEST sweep in the same way.
+
+Test-mode plot run refused its reset row
+   ``make plots`` first ran the testmode_sequence bench with reset_case
+   held at 0, so row testmode_reset_overlap, which asks for reset_case =
+   1, found no figure and the run failed. The plot run now leaves
+   reset_case to the rows and draws the curve from the run without the
+   reset.
 
 3 Layout
 --------

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # test_placement.py  common-centroid rules of the drawn sink array
 # ------------------------------------------------------------------
-from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -16,8 +15,7 @@ PLACEMENT = list(placement.layout_values(LAYOUT, ["PLACEMENT"])["PLACEMENT"])
 
 # ---------------------------------------------------------------- rules
 def check_names(entries):
-    repeated = [name for name, count in Counter(entry[0] for entry in entries).items() if count > 1]
-    assert not repeated, f"placed more than once: {repeated}"
+    # read_placement refuses a name placed twice or not of the block
     gradient.read_placement(entries)
 
 
