@@ -16,7 +16,7 @@ SIM     := signoff sim $(CONFIG)
 COSIM   := build/cosim/calla_ctrl.vvp
 COSIM_SEARCH := build/cosim/calla_ctrl_spacing2.vvp
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid clk_range
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid clk_range tia
 
 all: typ
 
@@ -77,6 +77,8 @@ psrr: install gds
 gds: install
 	$(PYTHON) layout/cancel_array.py
 	$(PYTHON) layout/tia_feedback.py
+	$(PYTHON) layout/tia_opamp.py
+	$(PYTHON) layout/bias_mirror.py
 
 # calla_ctrl for ngspice's d_cosim: as built for the testmode and startup
 # benches, and with the beat-mode spacing cut to 2 cycles for the search
@@ -100,6 +102,13 @@ feedback: gds
 	signoff run signoff/tia_feedback.toml
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_layout.py build/gds/tia_feedback.gds doc/plots/tia_feedback.png
+
+tia: gds
+	signoff run signoff/tia_opamp.toml
+	signoff run signoff/bias_mirror.toml
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_layout.py build/gds/tia_opamp.gds doc/plots/tia_opamp.png
+	$(PYTHON) tools/plot_layout.py build/gds/bias_mirror.gds doc/plots/bias_mirror.png
 
 # the model bench at one corner, with its parameters and figures kept in build/model
 model: install gds
@@ -154,6 +163,8 @@ plots: install gds cosim
 	$(PYTHON) tools/plot_search.py $(PLOTS)/search/spec/search/tt_beat_0.0_light_4.2_tone_0.0 doc/plots/search_tt.png
 	$(PYTHON) tools/plot_layout.py build/gds/cancel_array.gds doc/plots/cancel_array.png
 	$(PYTHON) tools/plot_layout.py build/gds/tia_feedback.gds doc/plots/tia_feedback.png
+	$(PYTHON) tools/plot_layout.py build/gds/tia_opamp.gds doc/plots/tia_opamp.png
+	$(PYTHON) tools/plot_layout.py build/gds/bias_mirror.gds doc/plots/bias_mirror.png
 	$(MAKE) model CORNER=ss_cold
 
 clean:

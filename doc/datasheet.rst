@@ -15,8 +15,8 @@ binary-weighted, source-degenerated current sink removes up to 7 uA of
 ambient and LED DC in 1 uA steps, so only the pulsatile residual of up to
 2 uA peak reaches Rf. OUT rests at VCM (0.80 V) and moves by -200 kOhm
 times the residual. The input noise from 1 Hz to 20 kHz at full code is
-at most 142.9 pA rms over the corners (row noise, ff_hot, array and
-feedback network extracted). The IP runs from 1.71 V to 1.89 V over
+at most 142.8 pA rms over the corners (row noise, ff_hot, with the
+array, the feedback network, the op-amp and the bias mirror extracted). The IP runs from 1.71 V to 1.89 V over
 -20 C to 70 C.
 
 Each of the seven 1 uA units is an nfet_01v8 of 160 um2 above a 400 kOhm
@@ -46,13 +46,15 @@ The IP contains the following blocks.
        SEL[2:0] and the half unit by HALF, through a low-Vt cascode on the
        gate line, make-before-break between the two switches of a unit
    * - tia_opamp
-     - two-stage Miller op-amp with a low-Vt PMOS input pair
+     - two-stage Miller op-amp with a low-Vt PMOS input pair, drawn with
+       the pair interdigitated common-centroid in its own n-well
    * - tia_feedback
      - Rf of four 50 kOhm res_high_po units, Cf of 10 pF in cap_mim_m3_1,
        and the 1 MOhm test injection resistor Rinj of twenty units of the
        same kind, drawn in one row with Rf
    * - bias_mirror
-     - cascode mirror from IBIAS for the op-amp, with a start-up path
+     - cascode mirror from IBIAS for the op-amp, with a start-up path,
+       drawn with the reference between the two fingers of its copy
    * - test_mux
      - T-switch (S1, S2, shunt S3) that passes the current of Rinj from
        VTEST into IN, and the TOUT gate to TPAD
@@ -110,7 +112,7 @@ provide, as the benches apply it.
      - 0.80 V reference from a source of 50 Ohm, as simulated. It returns
        the photocurrent (7 uA at full code). The residual transimpedance
        stays within 1 % of its 0.80 V value over at least +/-270 mV of VCM
-       (row vcm_range, ff_hot, array and feedback network extracted).
+       (row vcm_range, ff_hot, the four drawn blocks extracted).
    * - ISINK
      - in
      - 7 uA sourced from VDD into the reference leg. The pin sits at least
@@ -477,8 +479,8 @@ gives the figures in the following table.
 ~~~~~~~~~~~
 
 The search figures of ``signoff run`` come from benches/search.sp, the
-whole circuit with the array and the feedback network extracted and
-calla_ctrl in Icarus. A fast search takes 99 cycles at every corner. It
+whole circuit with the four drawn blocks extracted and calla_ctrl in
+Icarus. A fast search takes 99 cycles at every corner. It
 finds the code nearest the light at every corner wherever the light lies
 at least 0.25 unit from a threshold, at 1.3, 3.7, 5.7 and 6.3 uA, 0.2
 unit from a threshold on the side that rounds, and 7 with 9 uA of light
@@ -496,8 +498,8 @@ on, logic pins static) with c - 0.5 uA of light, and gives the light at
 which OUT meets VCM, less c - 0.5 uA, from OUT and the transimpedance
 read in the same deck. The following table gives the worst error of each
 corner over the seven trials, and with 30 mismatch samples at the top
-threshold (6.5 uA), from ``signoff run`` with the array and the feedback
-network extracted.
+threshold (6.5 uA), from ``signoff run`` with the four drawn blocks
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -506,14 +508,14 @@ network extracted.
      - Trials 1 to 7, threshold error (unit)
      - 6.5 uA, 30 samples (unit)
    * - tt
-     - -0.006 to -0.030
-     - -0.020 to -0.038
+     - -0.006 to -0.029
+     - -0.017 to -0.039
    * - ss_cold
-     - -0.010 to -0.035
-     - -0.026 to -0.043
+     - -0.010 to -0.034
+     - -0.023 to -0.044
    * - ff_hot
      - -0.003 to -0.026
-     - -0.016 to -0.035
+     - -0.011 to -0.036
 
 The limits are 0.16 unit at every trial (row search_threshold, the
 threshold budget of the architecture, section 8) and 0.1 unit with mismatch (row search_threshold_mismatch).
@@ -544,7 +546,7 @@ compressed to 2 cycles, so 64 strobes span one period of the pulse) finds
 5 at every corner (row search_beat). Fast mode on the same light finds 4
 at every corner, with a residual of 0.9 uA (stretch row
 search_fast_pulse, which gates nothing and is expected to miss). THD with
-the DC 0.7 unit off the code at CANCEL=5 is at most -97.3 dBc (row
+the DC 0.7 unit off the code at CANCEL=5 is at most -97.4 dBc (row
 thd_search, ss_cold with 5.7 uA of DC). At the crossings between the
 signed-off corners it reaches -77.7 dBc, at ff with high passives, 1.89 V
 and 70 C, with the same 5.7 uA of DC (``make crossings``, design review
@@ -566,9 +568,10 @@ maximum are taken over the corners tt, ss_cold and ff_hot, over the
 conditions that the row names, and over 30 fixed-seed mismatch samples
 where the row has them. The typical value is the tt value nearest the
 limit, or the median of the tt samples for a row run only with mismatch.
-Every SPICE row simulates cancel_array and tia_feedback as extracted from
-their layouts (capacitance only) and every other block as its schematic
-netlist, with junction areas and estimated wire loads. The ratio bench
+Every SPICE row simulates the four drawn blocks (cancel_array,
+tia_feedback, tia_opamp and bias_mirror) as extracted from their layouts
+(capacitance only) and every other block as its schematic netlist, with
+junction areas and estimated wire loads. The ratio bench
 holds cancel_array alone, and the leakage bench holds test_mux with
 tia_feedback. In the testmode_sequence, startup and search rows,
 calla_ctrl runs as RTL in Icarus inside ngspice, behind kit buffers. The
@@ -588,8 +591,8 @@ the specification defines it. In the circuit each unit's cascode holds
 the unit's VDS near 0.14 V at ss_cold (design review T3), far below the
 VDS of the diode-connected reference leg, so the units run further below
 the reference leg. Row unit_error_circuit reads each unit's current
-through its cascode in the whole circuit (``signoff run``, array and
-feedback network extracted) at CANCEL=7 with 7 uA and compares it with the host's ISINK current over
+through its cascode in the whole circuit (``signoff run``, the four drawn
+blocks extracted) at CANCEL=7 with 7 uA and compares it with the host's ISINK current over
 seven. It gives -0.396 % to -0.411 % over the corners, against about
 -0.20 % on the ratio bench without mismatch (the model's unit_error_pct
 at ss_cold), and at most 0.655 % with 30 mismatch samples at each corner
@@ -601,7 +604,7 @@ of VDD ripple does, worst from 10 Hz to 1 kHz, with the host's least
 output resistances on ISINK (1 GOhm) and IBIAS (100 MOhm). The psrr bench
 prints the same figure with ideal sources beside it, so the host's share
 shows. The following table gives both, from ``signoff run`` with the
-array and the feedback network extracted.
+four drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -612,20 +615,20 @@ array and the feedback network extracted.
      - CANCEL=7 (pA/mV)
      - CANCEL=7, ideal sources (pA/mV)
    * - tt
-     - 0.159
-     - 0.143
-     - 1.034
-     - 0.232
+     - 0.160
+     - 0.145
+     - 1.036
+     - 0.239
    * - ss_cold
-     - 0.577
-     - 0.563
-     - 0.958
-     - 0.033
+     - 0.572
+     - 0.558
+     - 0.965
+     - 0.034
    * - ff_hot
-     - 0.213
-     - 0.172
-     - 0.919
-     - 0.300
+     - 0.218
+     - 0.176
+     - 0.918
+     - 0.308
 
 At full code ISINK reaches IN one to one, so the ripple across the host's
 1 GOhm, about 1 pA per mV, dominates. A host source of 100 MOhm would give
@@ -635,6 +638,67 @@ signoff/tia_feedback.toml``, which ended SIGNOFF PASS with no DRC error,
 an LVS match of 25 devices and 5 ports, and Rf/Rinj from 0.1996 V/V to
 0.2005 V/V on the extracted netlist (section 9).
 
+The drawn op-amp's own sign-off, ``signoff run signoff/tia_opamp.toml``,
+holds its loop on benches/opamp.sp. The bench closes the op-amp around
+the feedback network's schematic with the photodiode's 30 pF and 1 GOhm,
+2 pF on OUT and the bias mirror's schematic fed with IBIAS, and breaks the
+loop at the inverting input by Tian's method, as the whole-circuit loop
+bench does. The sink, the test mux and the wiring between blocks are left
+out. Row opamp_phase_margin asks for at least 65 deg at every corner,
+which leaves 7 deg under the schematic's worst (72.3 deg at ff_hot) for
+the op-amp's wiring, and 10 deg above the specification's 55 deg for what
+the bench leaves out. The following table gives the bench's loop figures
+with the op-amp as its schematic (``signoff sim signoff/tia_opamp.toml
+opamp --schematic``) and as extracted (``signoff run``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, schematic (deg)
+     - Phase margin, extracted (deg)
+     - Crossover, schematic (kHz)
+     - Crossover, extracted (kHz)
+     - Bandwidth, schematic (kHz)
+     - Bandwidth, extracted (kHz)
+   * - tt
+     - 77.2
+     - 78.2
+     - 1,918
+     - 1,842
+     - 82.0
+     - 82.1
+   * - ss_cold
+     - 83.3
+     - 84.2
+     - 2,203
+     - 2,117
+     - 66.3
+     - 66.3
+   * - ff_hot
+     - 72.3
+     - 73.3
+     - 1,743
+     - 1,669
+     - 105.6
+     - 105.9
+
+The extracted Miller capacitance is about 4 % larger (section 9), which
+lowers the crossover by about 4 % and moves it further below the
+second-stage pole, so the phase margin rises by about 1 deg. The
+closed-loop bandwidth is set by Rf and Cf and does not move.
+
+The drawn bias mirror's sign-off, ``signoff run
+signoff/bias_mirror.toml``, holds row pbias_copy on benches/pbias.sp: the
+current of one 8/2 PMOS finger, as xp_tail and xp_source are built, with
+its gate on pbias and its drain at 0.8 V, against the host's IBIAS. It
+asks for 0.95 to 1.05, around the schematic's 0.996 to 1.001. The
+extracted mirror gives 0.998 at tt, 0.996 at ss_cold and 1.001 at
+ff_hot. At ss_cold and ff_hot it differs from the schematic by up to
+0.6 %, because the layout's fingers extract as single-finger devices where
+the schematic has two-finger ones. The schematic with those devices split
+into single fingers gives the extracted figure at ss_cold within 0.001 %.
+
 The noise figures come from ``.noise``. In normal mode the controller's
 outputs are static and only CLK toggles. ngspice has no periodic noise
 analysis, so any noise that CLK couples into IN is not in these figures.
@@ -643,9 +707,9 @@ analysis, so any noise that CLK couples into IN is not in these figures.
 ----------------
 
 Every curve in this datasheet is drawn by ``make plots`` from a
-``signoff sim`` run of the present circuit at tt, with the array and the
-feedback network extracted, except the noise split (on the schematic, as
-below) and the model's record at ss_cold.
+``signoff sim`` run of the present circuit at tt, with the four drawn
+blocks extracted, except the noise split (on the schematic, as below) and
+the model's record at ss_cold.
 
 The input noise density and its split by source at CANCEL=0 and 7 are
 shown below. The split needs device names, which extraction loses, so this
@@ -657,14 +721,14 @@ shares, as findings R1 and R2 of the design review expect.
 .. image:: plots/noise_tt.png
 
 The TIA loop gain and phase at CANCEL=0 and 7 are shown below, by Tian's
-two injections at the op-amp's inverting input, with the array and the
-feedback network extracted.
+two injections at the op-amp's inverting input, with the four drawn
+blocks extracted.
 
 .. image:: plots/loop_tt.png
 
 The main transient with 7 uA of DC cancelled at CANCEL=7 and a 1 kHz
-residual of 2 uA peak is shown below, with the array and the feedback
-network extracted.
+residual of 2 uA peak is shown below, with the four drawn blocks
+extracted.
 
 .. image:: plots/main_tt.png
 
@@ -685,8 +749,8 @@ The tester reads the ratio with the test pins static, so the testmode
 bench (benches/testmode.sp) holds TSER and TOUT high and TSHUNT low, as
 calla_ctrl does in test mode, and steps VTEST from VCM - 0.5 V to
 VCM + 0.5 V in a DC sweep with the light off. In ``signoff run``, with
-the array and the feedback network extracted, the ratio lies from
-0.1988 V/V to 0.2003 V/V over every corner and 30 mismatch samples (row
+the four drawn blocks extracted, the ratio lies from 0.1990 V/V to
+0.2003 V/V over every corner and 30 mismatch samples (row
 test_ratio).
 
 The testmode_sequence bench runs the production sequence through
@@ -700,7 +764,7 @@ is shown below.
 
 The tester reads TPAD from 14 us to 19 us after each step of VTEST. In
 ``signoff run``, with the same blocks extracted, the ratio read that way
-lies from 0.1989 V/V to 0.1997 V/V over the corners (row
+lies from 0.1990 V/V to 0.1997 V/V over the corners (row
 testmode_sequence_ratio). At ss_cold it reads 0.1990 V/V against the
 static deck's 0.1995 V/V without mismatch. S1 and S3 never conduct together in
 entry and exit (row testmode_overlap). A reset taken in a second test
@@ -733,7 +797,7 @@ n^2, add to the same power whatever their split, so only the second code
 tells the two laws apart (design review R14). The bench's deck assembler
 drops every subcircuit that the sign-off netlist already defines, and a
 redefinition warning in any log fails the run, so the model always runs on
-the extracted array and feedback network (design review R13). The figures of ``signoff run``
+the drawn blocks' extractions (design review R13). The figures of ``signoff run``
 are given in the following table.
 
 .. list-table::
@@ -751,22 +815,22 @@ are given in the following table.
      - 78.7
      - 126.5 / 126.0
      - 0.032
-     - 83.11 / 82.76
+     - 83.09 / 82.74
      - 0.037
    * - ss_cold
      - 219.07
      - 63.9
      - 111.5 / 111.1
      - 0.029
-     - 73.08 / 72.80
+     - 73.10 / 72.81
      - 0.034
    * - ff_hot
      - 177.12
-     - 100.6
-     - 143.5 / 142.9
+     - 100.8
+     - 143.5 / 142.8
      - 0.038
-     - 94.55 / 94.10
-     - 0.041
+     - 94.50 / 94.05
+     - 0.042
 
 The input noise over the pulse band, 0.5 Hz to 10 Hz, is the figure that a
 PPG user compares. It is far below the 1 Hz to 20 kHz figure, because only
@@ -947,7 +1011,97 @@ at ss_cold). Its planted fault, a metal3 strap that shorts one Rf unit
 (tests/faults/rf_unit_strap.patch), is caught by LVS. Magic's extraction
 gives the MIM device its schematic size and adds 427 fF between IN and OUT
 beside it, so the extracted Cf is about 4 % above the schematic's 10.0 pF
-and the loop rows see it. The other analog blocks are not drawn, and
+and the loop rows see it.
+
+tia_opamp is drawn by layout/tia_opamp.py (gdstk) from the kit's
+pfet_01v8_lvt, pfet_01v8, nfet_01v8, cap_mim_m3_1 and res_high_po_0p69
+cells and guard rings, written by Magic's device generators. The input
+pair lies in one row of 20 fingers of 13/2 at a 2.29 um pitch, in one
+n-well tied to tail through its own tap ring. Neighbouring fingers share
+a contact strip, so two fingers of one device meet at a shared drain and
+fingers of the two devices meet at a tail source. A dummy finger stands at
+each end in its own diffusion with every terminal on tail. The order is
+mirrored about the centre, so both devices centre on column 10.5. The
+mirror load (9/12 each) lies below the pair between two dummies, every
+finger facing the same way, on the pair's centre line. The ten fingers of
+xp_tail and the 24 of xp_source (8/2 each) share one row in the n-well on
+vdd above the pair, with xn_gain beside it. The block is 106.9 um by
+53.7 um (5,745 um2). The pair's order is given by the following table,
+left to right, with A for xp_inp and B for xp_inn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Columns
+     - Fingers
+   * - 0 (input pair)
+     - 0 to 21
+     - dummy, B AA BB AA BB A, A BB AA BB AA B, dummy
+   * - 1 (mirror load)
+     - 9 to 12
+     - dummy, xn_mirror, xn_load, dummy
+
+tests/test_opamp_placement.py reads the table from the script and
+requires the two centroids to coincide within 0.1 finger pitch. The
+Miller capacitor (38.6 um by 38.6 um) lies to the right of the pair with
+its top plate on first and its metal3 bottom plate on zero. The bottom
+plate's 28.8 fF to substrate therefore loads zero, which the null
+resistor drives from OUT, and not the high-impedance node first. The
+null resistor (w 0.69 um, l 20 um) stands beside the capacitor in its own
+substrate ring. first runs from the drains of both rows up one metal3
+line to the top plate and on in metal4 to xn_gain's gate. Its wiring is
+about 45 fF, of which 4.5 fF couples to OUT.
+
+.. image:: plots/tia_opamp.png
+
+``signoff run signoff/tia_opamp.toml`` ends SIGNOFF PASS with no DRC
+error in KLayout's deck or Magic's rules, an LVS match of 9 devices and 6
+ports, and 552.5 fF of extracted wiring. Magic adds 130.8 fF between
+first and zero beside the MIM device, as it does beside Cf, so the
+extracted Miller capacitance is about 4 % above the schematic's 2.98 pF.
+Its row holds the op-amp's loop on its own bench (section 5). Its planted
+fault (tests/faults/pair_drain_swap.patch) puts the drain strip of one
+xp_inn finger on first and the drain strip that two xp_inp fingers share
+on mirror, and LVS catches it.
+
+bias_mirror is drawn by layout/bias_mirror.py (gdstk) from single fingers
+that Magic's generator writes each in its own guard ring, with the rings
+of neighbours abutting. It has four rows, from the bottom: the NMOS
+mirror (4/4 fingers at a 5.43 um pitch), its cascodes (4/1) in the same
+columns, the PMOS diode and the cascode-gate device (8/2) in one n-well
+on vdd, and the weak diode (1/8) with the start-up device (1/1). Metal2
+tracks run in the channels between the rows, and metal3 spines at the
+right join them and carry the ports. The block is 33.3 um by 41.9 um
+(1,393 um2). Each reference finger sits between the two fingers of its
+copy, as the following table gives, left to right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Fingers
+   * - 0 (mirror)
+     - dummy, xn_out, xn_ref, xn_out, dummy
+   * - 1 (cascodes)
+     - dummy, xn_outcas, xn_refcas, xn_outcas, dummy
+   * - 2 (PMOS)
+     - dummy, xp_diode, xp_cas, xp_diode, dummy
+   * - 3
+     - xn_start, xn_cas
+
+tests/test_bias_placement.py requires the centroids of each pair to
+coincide within 0.1 finger pitch.
+
+.. image:: plots/bias_mirror.png
+
+``signoff run signoff/bias_mirror.toml`` ends SIGNOFF PASS with no DRC
+error, an LVS match of 8 devices and 5 ports, and 92.8 fF of extracted
+wiring. pbias carries 23.6 fF and ncas 21.7 fF, against the 50 fF and
+20 fF that the schematic estimated before the block was drawn. Its row
+is given in section 5. No layout fault is planted in this configuration.
+
+cancel_steer, half_unit, test_mux and search_cmp are not drawn, and
 calla_ctrl's routed layout is the flow's own.
 
 10 Verification
@@ -961,8 +1115,9 @@ select wired to bit 1 (row thd_rest), every segment of the drawn feedback
 row 10 % short (row main_gain_typ), a half unit of 11 segments (row
 search_threshold), a controller that closes the series gate on the edge
 that opens the shunt (row logic_bench) and the comparator's inputs
-swapped (row search_full_scale). Each drawn block's configuration holds a
-layout fault that LVS must catch.
+swapped (row search_full_scale). The configurations of cancel_array,
+tia_feedback and tia_opamp each hold a layout fault that LVS must catch.
+That of bias_mirror holds none.
 
 Most of the simulation time goes to transients with calla_ctrl in
 Icarus, where every clock edge costs the solver about 30 time steps. The
@@ -1099,8 +1254,14 @@ Stretch row search_fast_pulse misses, as it is meant to, because it shows
 fast mode on a pulsing light (section 4.4). The points below were not
 checked or bear on the verification.
 
-* The analog blocks other than cancel_array and tia_feedback are not
-  drawn, so their figures rest on estimated wire loads.
+* cancel_steer, half_unit, test_mux and search_cmp are not drawn, so
+  their figures rest on estimated wire loads, as do the wires between
+  blocks in the top cell.
+* The crossings in the design review were run before tia_opamp and
+  bias_mirror were drawn, with those two blocks as schematics with
+  estimated wire loads. They have not been rerun since.
+* The drawn blocks' rows are simulated without mismatch, and no gradient
+  study has been made of the op-amp's or the bias mirror's placement.
 * IBIAS was simulated at 2 uA only, and its noise was not varied.
 * The THD run at ss_cold with 5.7 uA of DC at CANCEL=5 starts from
   ngspice's transient operating point, because Newton, gmin stepping and

@@ -90,7 +90,7 @@ every other block as its schematic.
      - The logic bench checks that tser is never high while sel is not
        000 (row logic_bench). The testmode_sequence bench enters test mode
        through calla_ctrl in Icarus with the code register at 7 and the
-       light off at every corner (row testmode_sequence_ratio, 0.1989 V/V
+       light off at every corner (row testmode_sequence_ratio, 0.1990 V/V
        worst, ss_cold). Row test_ratio holds the ratio with the test pins
        static over 30 mismatch samples at every corner.
    * - R7

@@ -60,11 +60,30 @@ def via1(cell, x, y, pad=0.32):
     rectangle(cell, MET2, x - half, y - half, x + half, y + half)
 
 
+def via2(cell, x, y, pad=0.52):
+    """metal2 to metal3, pads over metal3's least area"""
+    half = pad / 2
+    rectangle(cell, MET2, x - half, y - half, x + half, y + half)
+    rectangle(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rectangle(cell, MET3, x - half, y - half, x + half, y + half)
+
+
+def via3(cell, x, y, pad=0.52):
+    """metal3 to metal4"""
+    half = pad / 2
+    rectangle(cell, MET3, x - half, y - half, x + half, y + half)
+    rectangle(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rectangle(cell, MET4, x - half, y - half, x + half, y + half)
+
+
 # ---------------------------------------------------------------- kit devices
-def devices(folder, script, names):
-    """Cells that a Magic script writes with the kit's device generators, in batch"""
+def devices(folder, script, names, values=None):
+    """Cells that a Magic script writes with the kit's device generators, in batch.
+    values, if given, become Tcl variables in values.tcl, which the script sources."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
+    if values:
+        (folder / "values.tcl").write_text("".join(f"set {name} {value}\n" for name, value in values.items()))
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(HERE / script)],
                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)

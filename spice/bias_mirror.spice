@@ -40,12 +40,4 @@ xn_cas      ncas     ncas   vss      vss  sky130_fd_pr__nfet_01v8  w=1   l=8  nf
 * device is off.
 xn_start    vdd      ibias  ncas     vss  sky130_fd_pr__nfet_01v8  w=1   l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* ------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------
-* wire estimate
-cw_pbias    pbias    vss    50f
-* wire estimate
-cw_ncas     ncas     vss    20f
-
 .ends bias_mirror

@@ -43,14 +43,4 @@ xc_miller   first    zero         sky130_fd_pr__cap_mim_m3_1    w=38.6  l=38.6
 * about 10 kOhm, moves the right-half-plane zero into the left half plane
 xr_null     out      zero   vss   sky130_fd_pr__res_high_po     w=0.69  l=20
 
-* ------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------
-* wire estimate
-cw_first    first    vss    20f
-* wire estimate
-cw_tail     tail     vss    20f
-* wire estimate
-cw_mirror   mirror   vss    10f
-
 .ends tia_opamp

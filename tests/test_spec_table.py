@@ -81,6 +81,11 @@ def test_source_names_only_the_blocks_of_a_partial_bench():
         "transistors, schematic"
     assert spec_table.source_text({"figure": "main.gain_kohm"}, entries, drawn) == \
         "transistors, cancel_array and tia_feedback extracted"
+    drawn = ["cancel_array", "tia_feedback", "tia_opamp", "bias_mirror"]
+    assert spec_table.source_text({"figure": "main.gain_kohm"}, entries, drawn) == \
+        "transistors, cancel_array, tia_feedback, tia_opamp and bias_mirror extracted"
+    assert spec_table.source_text({"figure": "leak.in_pa"}, entries, drawn) == \
+        "transistors, tia_feedback extracted"
 
 
 def test_unknown_netlist_fails(monkeypatch):

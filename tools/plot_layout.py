@@ -20,6 +20,7 @@ from matplotlib.patches import Patch  # noqa: E402
 # bottom to top
 LAYERS = [
     # name        layer  type  colour      alpha
+    ("n-well",    64,    20,   "#e6d8ad",  0.40),
     ("diffusion", 65,    20,   "#2e8b57",  0.55),
     ("tap",       65,    44,   "#8fbc8f",  0.55),
     ("poly",      66,    20,   "#d62728",  0.55),
@@ -38,7 +39,7 @@ def main():
     top = gdstk.read_gds(source).top_level()[0]
     (x0, y0), (x1, y1) = top.bounding_box()
 
-    figure, axis = plt.subplots(figsize=(8, 8 * (y1 - y0) / (x1 - x0) + 0.6), dpi=90)
+    figure, axis = plt.subplots(figsize=(8, 8 * (y1 - y0) / (x1 - x0) + 1.0), dpi=90)
     handles = []
     for name, layer, datatype, colour, alpha in LAYERS:
         polygons = top.get_polygons(layer=layer, datatype=datatype)
@@ -53,9 +54,8 @@ def main():
     axis.set_aspect("equal")
     axis.set_xlabel("um")
     axis.set_title(f"{top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=9)
-    axis.legend(handles=handles, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=len(LAYERS),
-                frameon=False)
-    figure.tight_layout()
+    figure.legend(handles=handles, fontsize=7, loc="lower center", ncol=6, frameon=False)
+    figure.tight_layout(rect=(0, 0.09 * 8 / figure.get_figheight(), 1, 1))
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
 

@@ -117,7 +117,10 @@ def source_text(row, entries, drawn):
         raise TableError(f"row {row['name']}: netlist {sorted(unknown)} not understood")
     if bench in BENCH_BLOCKS:
         drawn = [cell for cell in drawn if cell in BENCH_BLOCKS[bench]]
-    return "transistors, " + (" and ".join(drawn) + " extracted" if drawn else "schematic")
+    if not drawn:
+        return "transistors, schematic"
+    names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+    return f"transistors, {names} extracted"
 
 
 def number(value):

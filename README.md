@@ -30,59 +30,61 @@ The datasheet, with the host's pin requirements, the controller's timing, the el
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/calla_sink.toml`, in which cancel_array and tia_feedback are simulated as extracted from their layouts (capacitance only) and every other block as its schematic netlist (transistors, junction areas and estimated wire loads). The last column names the extracted blocks behind each figure. The ratio bench holds cancel_array alone, and the leakage bench holds test_mux with tia_feedback. Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
+The figures below come from `signoff run signoff/calla_sink.toml`, in which cancel_array, tia_feedback, tia_opamp and bias_mirror are simulated as extracted from their layouts (capacitance only) and every other block as its schematic netlist (transistors, junction areas and estimated wire loads). The last column names the extracted blocks behind each figure. The ratio bench holds cancel_array alone, and the leakage bench holds test_mux with tia_feedback. Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
 
 | figure | limit | worst | where | extracted |
 |---|---|---|---|---|
 | unit-to-reference ratio error | at most 3 % | 0.43 % | ss_cold, mismatch | array |
-| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 142.9 pA | ff_hot | array and feedback network |
-| input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 173.7 pA | ff_hot | array and feedback network |
-| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.8 dBc | ff_hot | array and feedback network |
-| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.7 dBc | ss_cold | array and feedback network |
-| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 71.2 deg | ff_hot | array and feedback network |
-| TIA phase margin in test mode, tester on TPAD | at least 55 deg | 75.7 deg | ff_hot | array and feedback network |
-| closed-loop bandwidth | at least 40 kHz | 63.8 kHz | ss_cold | array and feedback network |
+| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 142.8 pA | ff_hot | array, feedback network, op-amp and bias mirror |
+| input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 173.7 pA | ff_hot | array, feedback network, op-amp and bias mirror |
+| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.6 dBc | ff_hot | array, feedback network, op-amp and bias mirror |
+| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.7 dBc | ss_cold | array, feedback network, op-amp and bias mirror |
+| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.4 deg | ff_hot | array, feedback network, op-amp and bias mirror |
+| TIA phase margin in test mode, tester on TPAD | at least 55 deg | 76.1 deg | ff_hot | array, feedback network, op-amp and bias mirror |
+| closed-loop bandwidth | at least 40 kHz | 63.8 kHz | ss_cold | array, feedback network, op-amp and bias mirror |
 | test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot | feedback network |
-| supply current, ISINK and IBIAS included | at most 160 uA | 90.6 uA | tt | array and feedback network |
-| residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | array and feedback network |
-| residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | array and feedback network |
-| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.2 mV | ss_cold | array and feedback network |
-| output offset from an operating point | within 100 mV | -9.1 mV | ss_cold, mismatch | array and feedback network |
+| supply current, ISINK and IBIAS included | at most 160 uA | 90.6 uA | tt | array, feedback network, op-amp and bias mirror |
+| residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | array, feedback network, op-amp and bias mirror |
+| residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | array, feedback network, op-amp and bias mirror |
+| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.2 mV | ss_cold | array, feedback network, op-amp and bias mirror |
+| output offset from an operating point | within 100 mV | -9.1 mV | ss_cold, mismatch | array, feedback network, op-amp and bias mirror |
 | VDD - VG left to the host's ISINK source | at least 0.5 V | 0.570 V | ss_cold, mismatch | array |
-| VCM span with transimpedance within 1 % | at least +/-50 mV | +/-270 mV | ff_hot | array and feedback network |
-| start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.032 ms | ss_cold | array and feedback network |
-| test-mode ratio with the test pins held | 0.196 to 0.204 V/V | 0.1988 V/V | ss_cold, mismatch | array and feedback network |
+| VCM span with transimpedance within 1 % | at least +/-50 mV | +/-270 mV | ff_hot | array, feedback network, op-amp and bias mirror |
+| start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.033 ms | ss_cold | array, feedback network, op-amp and bias mirror |
+| test-mode ratio with the test pins held | 0.196 to 0.204 V/V | 0.1990 V/V | ss_cold, mismatch | array, feedback network, op-amp and bias mirror |
 | Rf/Rinj of the feedback network alone at DC (signoff/tia_feedback.toml) | 0.196 to 0.204 V/V | 0.2005 V/V | ss_cold, mismatch | feedback network |
-| time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | array and feedback network |
-| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.038 dB | ff_hot | model; array and feedback network |
-| model dynamic range on a PPG record (stretch) | at least 78 dB | 79.9 dB | ff_hot | model; array and feedback network |
+| time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | array, feedback network, op-amp and bias mirror |
+| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.038 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
+| model dynamic range on a PPG record (stretch) | at least 78 dB | 79.9 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
 | calla_ctrl logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | none (RTL) |
 | calla_ctrl route violations, and setup and hold slack with a 5 % derate | no violation, no negative slack | 0 violations, 744.3 ns setup, 0.210 ns hold | slow and fast Liberty | routed controller |
 
-The project's own rows for the search, the comparator, supply rejection and the model are given in the following table, from the same run.
+The project's own rows for the search, the comparator, supply rejection and the model are given in the following table, from the same run. Its last two rows come from the sign-off runs of the drawn op-amp and bias mirror alone.
 
 | figure | limit | worst | where | extracted |
 |---|---|---|---|---|
-| search residual, fast mode, steady light from 0 to 7.5 uA | within 0.7 uA | 0.5 uA | every corner, 7.5 uA | array and feedback network |
-| search threshold error, each trial with the logic pins static | within 0.16 unit | -0.035 unit | ss_cold, 6.5 uA | array and feedback network |
-| search threshold error with mismatch, 6.5 uA | within 0.1 unit | -0.043 unit | ss_cold, 30 samples | array and feedback network |
-| found code against the nearest code, at least 0.25 unit from a threshold and at 1.3, 3.7, 5.7 and 6.3 uA | equal | equal | every corner | array and feedback network |
-| found code with 9 uA of light | 7 | 7 | every corner | array and feedback network |
-| OUT after the search, less its intended value | within 100 mV | -22.8 mV | ss_cold, 7.5 uA | array and feedback network |
-| beat-mode code, 4.9 uA with a 2 uA peak pulse, spacing compressed to 2 cycles | 5 | 5 | every corner | array and feedback network |
-| fast-mode code on the same light (stretch, shown to miss) | 5 | 4 | every corner | array and feedback network |
-| THD with the DC 0.7 unit off the code, CANCEL=5 | at most -60 dBc | -97.3 dBc | ss_cold | array and feedback network |
-| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7, host sources of 1 GOhm (ISINK) and 100 MOhm (IBIAS) | at most 2 pA/mV | 1.03 pA/mV (0.56 pA/mV with ideal sources) | tt, CANCEL=7 | array and feedback network |
-| unit current through its cascode against the reference leg's seventh, CANCEL=7 with 7 uA | at most 3 % | 0.41 % | ss_cold | array and feedback network |
-| the same with mismatch | at most 3 % | 0.66 % | ff_hot, 30 samples | array and feedback network |
-| test-mode ratio read through calla_ctrl's sequence | 0.196 to 0.204 V/V | 0.1989 V/V | ss_cold | array and feedback network |
+| search residual, fast mode, steady light from 0 to 7.5 uA | within 0.7 uA | 0.5 uA | every corner, 7.5 uA | array, feedback network, op-amp and bias mirror |
+| search threshold error, each trial with the logic pins static | within 0.16 unit | -0.034 unit | ss_cold, 6.5 uA | array, feedback network, op-amp and bias mirror |
+| search threshold error with mismatch, 6.5 uA | within 0.1 unit | -0.044 unit | ss_cold, 30 samples | array, feedback network, op-amp and bias mirror |
+| found code against the nearest code, at least 0.25 unit from a threshold and at 1.3, 3.7, 5.7 and 6.3 uA | equal | equal | every corner | array, feedback network, op-amp and bias mirror |
+| found code with 9 uA of light | 7 | 7 | every corner | array, feedback network, op-amp and bias mirror |
+| OUT after the search, less its intended value | within 100 mV | -22.6 mV | ss_cold, 7.5 uA | array, feedback network, op-amp and bias mirror |
+| beat-mode code, 4.9 uA with a 2 uA peak pulse, spacing compressed to 2 cycles | 5 | 5 | every corner | array, feedback network, op-amp and bias mirror |
+| fast-mode code on the same light (stretch, shown to miss) | 5 | 4 | every corner | array, feedback network, op-amp and bias mirror |
+| THD with the DC 0.7 unit off the code, CANCEL=5 | at most -60 dBc | -97.4 dBc | ss_cold | array, feedback network, op-amp and bias mirror |
+| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7, host sources of 1 GOhm (ISINK) and 100 MOhm (IBIAS) | at most 2 pA/mV | 1.03 pA/mV (0.56 pA/mV with ideal sources) | tt, CANCEL=7 | array, feedback network, op-amp and bias mirror |
+| unit current through its cascode against the reference leg's seventh, CANCEL=7 with 7 uA | at most 3 % | 0.41 % | ss_cold | array, feedback network, op-amp and bias mirror |
+| the same with mismatch | at most 3 % | 0.66 % | ff_hot, 30 samples | array, feedback network, op-amp and bias mirror |
+| test-mode ratio read through calla_ctrl's sequence | 0.196 to 0.204 V/V | 0.1990 V/V | ss_cold | array, feedback network, op-amp and bias mirror |
 | comparator offset sigma | at most 3 mV | 2.11 mV | ff_hot, 30 samples | none (search_cmp alone) |
 | comparator decision at 1 mV | at most 200 ns | 81.0 ns | ss_cold | none (search_cmp alone) |
 | comparator idle current | at most 1 nA | 0.036 nA | ff_hot | none (search_cmp alone) |
-| S1 and S3 together after a reset in test mode | at most 1 ns | 0.23 ns | ss_cold | array and feedback network |
-| model against transistor noise, CANCEL=3 | within 1.5 dB | 0.041 dB | ff_hot | model; array and feedback network |
-| model against transistor noise, 0.5 Hz to 10 Hz | within 1.5 dB | 0.130 dB | ff_hot | model; array and feedback network |
-| model dynamic range with the host's ISINK allowance (stretch) | at least 78 dB | 78.2 dB | ff_hot | model; array and feedback network |
+| S1 and S3 together after a reset in test mode | at most 1 ns | 0.23 ns | ss_cold | array, feedback network, op-amp and bias mirror |
+| model against transistor noise, CANCEL=3 | within 1.5 dB | 0.042 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
+| model against transistor noise, 0.5 Hz to 10 Hz | within 1.5 dB | 0.130 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
+| model dynamic range with the host's ISINK allowance (stretch) | at least 78 dB | 78.2 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
+| op-amp loop phase margin with the feedback network's schematic, the photodiode and 2 pF (signoff/tia_opamp.toml) | at least 65 deg | 73.3 deg | ff_hot | op-amp |
+| current of one op-amp source finger on pbias against IBIAS (signoff/bias_mirror.toml) | 0.95 to 1.05 A/A | 0.996 A/A | ss_cold | bias mirror |
 
 The fast search at tt finds code 4 for 4.2 uA of light in 99 us. The plot is drawn by tools/plot_search.py from a `signoff sim` run of the search bench at tt, which `make plots` makes.
 
@@ -126,7 +128,29 @@ The placement is given by the following table, left to right. Rf's units are spr
 
 `signoff run signoff/tia_feedback.toml` signs off the drawn network alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 25 devices and 5 ports, 549.4 fF of extracted wiring, and Rf/Rinj from 0.1996 V/V to 0.2005 V/V at DC over 30 fixed-seed samples at each corner on the extracted netlist (benches/feedback.sp, row test_ratio). Its planted fault, a metal3 strap that shorts one Rf unit, is caught by LVS. Magic's extraction adds 427 fF between IN and OUT beside the MIM device, so the whole circuit's loop rows see Cf about 4 % above the schematic's 10.0 pF.
 
-### 1.3 Bench conditions
+### 1.3 Op-amp layout
+
+tia_opamp is drawn by `layout/tia_opamp.py` (gdstk) from the kit's device cells and guard rings, written by Magic's device generators. The input pair (ten 13/2 fingers each) lies in one row in its own n-well, tied to tail through a tap ring, with a dummy at each end. The mirror load lies below it between two dummies, and the ten fingers of xp_tail and the 24 of xp_source share one row in the n-well on vdd above it. The Miller capacitor's top plate is on first and its metal3 bottom plate on zero, so the plate's capacitance to substrate loads the low-impedance side, and the null resistor stands beside it. The block is 106.9 um by 53.7 um (5,745 um2).
+
+![tia_opamp layout](doc/plots/tia_opamp.png)
+
+The pair's finger order is given by the following table, left to right, with A for xp_inp and B for xp_inn. Both devices centre on column 10.5, and `tests/test_opamp_placement.py` requires their centroids to coincide within 0.1 finger pitch.
+
+| column | 0 | 1 | 2-3 | 4-5 | 6-7 | 8-9 | 10-11 | 12-13 | 14-15 | 16-17 | 18-19 | 20 | 21 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| finger | dummy | B | A A | B B | A A | B B | A A | B B | A A | B B | A A | B | dummy |
+
+`signoff run signoff/tia_opamp.toml` signs off the drawn op-amp alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 9 devices and 6 ports, 552.5 fF of extracted wiring, and a loop phase margin of 73.3 deg to 84.2 deg over the corners on benches/opamp.sp with the op-amp extracted, against 72.3 deg to 83.3 deg on its schematic. Its planted fault, which swaps the drains of input-pair fingers of the two devices, is caught by LVS.
+
+### 1.4 Bias mirror layout
+
+bias_mirror is drawn by `layout/bias_mirror.py` (gdstk) in four rows of single fingers, each in its own guard ring: the NMOS mirror with xn_ref between the two fingers of xn_out, the cascodes in the same order above it, the PMOS diode's two fingers about xp_cas in one n-well on vdd, and the weak diode with the start-up device. Every matched row has a dummy at each end. The block is 33.3 um by 41.9 um (1,393 um2).
+
+![bias_mirror layout](doc/plots/bias_mirror.png)
+
+`signoff run signoff/bias_mirror.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 8 devices and 5 ports, 92.8 fF of extracted wiring, and one 8/2 PMOS finger on pbias carrying 0.996 to 1.001 times IBIAS over the corners (benches/pbias.sp). No layout fault is planted in this configuration.
+
+### 1.5 Bench conditions
 
 The benches hold the IP to the conditions in the following table.
 
@@ -182,6 +206,7 @@ The other targets are listed below.
 | `make centroid` | the gradient study of the array's placement |
 | `make feedback` | draws `build/gds/tia_feedback.gds`, runs `signoff run signoff/tia_feedback.toml` and redraws `doc/plots/tia_feedback.png` |
 | `make feedback_centroid` | the gradient study of the feedback row's placement |
+| `make tia` | draws `build/gds/tia_opamp.gds` and `build/gds/bias_mirror.gds`, runs `signoff run` on `signoff/tia_opamp.toml` and `signoff/bias_mirror.toml` and redraws their layout plots |
 | `make crossings` | each block's shortest bench, the comparator, supply rejection, noise, THD and the search in both modes at the five crossings between the signed-off corners, recorded in the design review |
 | `make loopcheck` | the loop broken at OUT by one source, beside Tian's method, at tt |
 | `make model CORNER=ss_cold` | fits the model at that corner from block runs, compares it with the whole circuit's noise at CANCEL=7 and 3, runs a beat-mode search at the start of each PPG record, prints its parameters and figures, keeps them in `build/model/` and draws a PPG record into `doc/plots/model_ppg.png` |
@@ -200,11 +225,11 @@ The other targets are listed below.
 | `benches/` | plain ngspice decks, one per figure group, the host `host.spice`, the bench board `board.spice` with static logic pins, and `controller.spice`, which places calla_ctrl in Icarus behind kit buffers |
 | `rtl/`, `tb/` | the controller in SystemVerilog and its self-checking Icarus bench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for calla_ctrl |
-| `layout/` | the drawing scripts of the array and the feedback network, their shared shapes and device-cell runner (`drawing.py`), and the Magic scripts for their device cells |
+| `layout/` | the drawing scripts of the array, the feedback network, the op-amp and the bias mirror, their shared shapes and device-cell runner (`drawing.py`), and the Magic scripts for their device cells |
 | `review/` | the configurations of the crossings runs and their corners |
-| `calla/` | noise integration, THD, the gain fit, the placement tables and the gradient studies of both drawn blocks, and the model (equations in `model.py`) with its block runs, PPG records and search; `python3 -m calla.bench` is the model bench's command line |
+| `calla/` | noise integration, THD, the gain fit, the placement tables, the finger tables of matched pairs (`pairs.py`), the gradient studies of the array and the feedback network, and the model (equations in `model.py`) with its block runs, PPG records and search; `python3 -m calla.bench` is the model bench's command line |
 | `tools/` | the gm/ID script, the plot scripts, the generator of the datasheet's table and the run-time sum of a sign-off run by bench (`run_times.py`) |
-| `tests/` | known-answer tests of the calla package, the model, the datasheet's table and the placements of both drawn blocks; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configurations of the front end and the two drawn blocks, the locked limits and the pending list |
+| `tests/` | known-answer tests of the calla package, the model, the datasheet's table and the placements of the four drawn blocks; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations of the front end and the four drawn blocks, the locked limits and the pending list |
 | `tables/gmid/` | gm/ID tables generated by `tools/gmid.py` |
 | `doc/` | the datasheet with its generated table and plots, design review findings and design failures |
