@@ -96,7 +96,7 @@ The main bench at tt shows OUT following the residual with the 7 uA of DC cancel
 
 `signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
 
-`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists nothing open. `.ci/run` on a clean clone took 838 s (14.0 minutes) on this 8-core machine, against 1,178 s for the commit before the static test-ratio and threshold benches in a run made just after it, and the spec phase summed 5,108 s over the run folders (run.sp to run.log) against 8,111 s, 37 % less (datasheet section 10). Its five planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a half unit of 11 segments that raises every search threshold by about 0.24 unit (row search_threshold), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
+`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists nothing open. When the test ratio and the search thresholds moved to static benches, `.ci/run` on a clean clone fell from 1,178 s to 838 s (14.0 minutes) on this 8-core machine, in two runs made one after the other, and the spec phase from 8,111 s to 5,108 s summed over the run folders (run.sp to run.log), 37 % less (datasheet section 10). Those runs came before tia_opamp and bias_mirror were drawn. Its five planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a half unit of 11 segments that raises every search threshold by about 0.24 unit (row search_threshold), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
 
 ### 1.1 Array layout
 
