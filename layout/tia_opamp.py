@@ -276,17 +276,21 @@ def outline(cell, dx, dy):
     return x0 + dx, y0 + dy, x1 + dx, y1 + dy
 
 
+def place_ring(block, xs, finger, ring, y):
+    """A row's ring about its fingers; (strips, gate pad, diffusion centre y, outline, ring sides)"""
+    strips, pad, diff, _ = finger_shapes(finger)
+    _, _, core_x, core_y = core(xs.values(), finger)
+    block.place(ring, core_x, core_y + y)
+    return (strips, pad, (diff[1] + diff[3]) / 2 + y, outline(ring, core_x, core_y + y),
+            ring_sides(ring, core_x, core_y + y))
+
+
 # ---------------------------------------------------------------- row 0: input pair
 def draw_pair(block, cells, finger, ring, y):
     """The pair's fingers, strips, gates and ring; (outline, diffusion centre y, gate tracks' y)"""
     top = block.top
     xs = pair_columns(cells, finger)
-    strips, pad, diff, _ = finger_shapes(finger)
-    centre = (diff[1] + diff[3]) / 2 + y
-    _, _, core_x, core_y = core(xs.values(), finger)
-    block.place(ring, core_x, core_y + y)
-    outer = outline(ring, core_x, core_y + y)
-    sides = ring_sides(ring, core_x, core_y + y)
+    strips, pad, centre, outer, sides = place_ring(block, xs, finger, ring, y)
 
     # implants over the breaks beside the dummies
     for layer in ((94, 20), (125, 44)):
@@ -323,12 +327,7 @@ def draw_load(block, cells, finger, ring, axis, y):
     """Row 1's fingers, strips, gates and ring; (outline, diffusion centre y, gate track y, ring sides)"""
     top = block.top
     xs = load_columns(cells, finger, axis)
-    strips, pad, diff, _ = finger_shapes(finger)
-    centre = (diff[1] + diff[3]) / 2 + y
-    _, _, core_x, core_y = core(xs.values(), finger)
-    block.place(ring, core_x, core_y + y)
-    outer = outline(ring, core_x, core_y + y)
-    sides = ring_sides(ring, core_x, core_y + y)
+    strips, pad, centre, outer, sides = place_ring(block, xs, finger, ring, y)
     (nx0, ny0), (nx1, ny1) = bounding(finger, (93, 44))
     rectangle(top, (93, 44), min(xs.values()) + nx0, ny0 + y, max(xs.values()) + nx1, ny1 + y)
 
