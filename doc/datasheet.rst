@@ -683,21 +683,23 @@ opamp --schematic``) and as extracted (``signoff run``).
      - 105.6
      - 105.9
 
-The extracted Miller capacitance is about 4 % larger (section 9), which
-lowers the crossover by about 4 % and moves it further below the
-second-stage pole, so the phase margin rises by about 1 deg. The
-closed-loop bandwidth is set by Rf and Cf and does not move.
+The crossover is about 4 % lower on the extraction, as the extracted
+Miller capacitance, about 4 % larger (section 9), would make it, and the
+phase margin is about 1 deg higher. The closed-loop bandwidth, which Rf
+and Cf set, moves by at most 0.3 %.
 
 The drawn bias mirror's sign-off, ``signoff run
 signoff/bias_mirror.toml``, holds row pbias_copy on benches/pbias.sp: the
 current of one 8/2 PMOS finger, as xp_tail and xp_source are built, with
 its gate on pbias and its drain at 0.8 V, against the host's IBIAS. It
-asks for 0.95 to 1.05, around the schematic's 0.996 to 1.001. The
+asks for 0.95 to 1.05, around the schematic's 0.996 to 1.001
+(``signoff sim signoff/bias_mirror.toml pbias --schematic``). The
 extracted mirror gives 0.998 at tt, 0.996 at ss_cold and 1.001 at
 ff_hot. At ss_cold and ff_hot it differs from the schematic by up to
-0.6 %, because the layout's fingers extract as single-finger devices where
-the schematic has two-finger ones. The schematic with those devices split
-into single fingers gives the extracted figure at ss_cold within 0.001 %.
+0.6 %. The layout's fingers extract as single-finger devices where the
+schematic has two-finger ones, and the schematic's ss_cold run, rerun
+with those devices split into single fingers, gives the extracted figure
+within 0.001 %. The ff_hot run was not repeated that way.
 
 The noise figures come from ``.noise``. In normal mode the controller's
 outputs are static and only CLK toggles. ngspice has no periodic noise
@@ -1046,12 +1048,14 @@ tests/test_opamp_placement.py reads the table from the script and
 requires the two centroids to coincide within 0.1 finger pitch. The
 Miller capacitor (38.6 um by 38.6 um) lies to the right of the pair with
 its top plate on first and its metal3 bottom plate on zero. The bottom
-plate's 28.8 fF to substrate therefore loads zero, which the null
+plate's capacitance to substrate therefore loads zero, which the null
 resistor drives from OUT, and not the high-impedance node first. The
 null resistor (w 0.69 um, l 20 um) stands beside the capacitor in its own
 substrate ring. first runs from the drains of both rows up one metal3
-line to the top plate and on in metal4 to xn_gain's gate. Its wiring is
-about 45 fF, of which 4.5 fF couples to OUT.
+line to the top plate and on in metal4 to xn_gain's gate. On the
+extraction of ``signoff run signoff/tia_opamp.toml``, zero has 28.8 fF to
+vss, and first has about 45 fF of wiring besides the MIM device, of
+which 4.5 fF couples to OUT.
 
 .. image:: plots/tia_opamp.png
 
@@ -1244,6 +1248,12 @@ run depends on the machine's load. An earlier CI run of the commit
 before the change, on the same machine, summed 6,561 s and took 954 s,
 so only runs made together are compared. search_cmp, whose bench did not change, took
 1,104 s and 1,119 s in the two runs compared.
+
+With tia_opamp and bias_mirror drawn as well, a clean-clone CI run took
+791 s (13.2 minutes) on the same machine, and the spec phase of the
+calla_sink configuration summed 4,562 s over 596 run folders. The own
+configurations of the four drawn blocks add 57 s of simulation between
+them.
 
 11 Open items
 -------------

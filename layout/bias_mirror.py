@@ -8,8 +8,8 @@ from collections import Counter
 
 import gdstk
 
-from drawing import (BUILD, MET1, MET2, MET3, MET3_LABEL, VIA2, boxes, devices, label, rectangle, snap, via1,
-                     write)
+from drawing import (BUILD, MET1, MET2, MET3, MET3_LABEL, VIA2, PlacementError, boxes, check_sites, devices,
+                     label, rectangle, snap, via1, write)
 
 # ---------------------------------------------------------------- placement
 # Rows from the bottom: the NMOS mirror, its cascodes, the PMOS diode
@@ -82,10 +82,6 @@ SPINE       = 1.0       # spine pitch
 SPINE_WIDTH = 0.4
 
 
-class PlacementError(ValueError):
-    """The placement table cannot be drawn."""
-
-
 # ---------------------------------------------------------------- generated fingers
 def finger_shape(cell):
     """Metal1 of a generated finger: ring sides, strips and gate contact"""
@@ -104,13 +100,7 @@ def kind(name):
 
 def read_placement(placement, shapes):
     """Fingers with their row, column, cell and nets"""
-    names = [name for name, _, _ in placement]
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise PlacementError(f"placed more than once: {', '.join(twice)}")
-    sites = [(row, column) for _, row, column in placement]
-    if len(set(sites)) != len(sites):
-        raise PlacementError("two fingers share a site")
+    check_sites(placement)
 
     # cell and nets of each finger
     fingers = []

@@ -27,6 +27,23 @@ VIA3       = (70, 44)
 MET4       = (71, 20)
 
 
+# ---------------------------------------------------------------- placement tables
+class PlacementError(ValueError):
+    """The placement table cannot be drawn."""
+
+
+def check_sites(placement):
+    """Refuse a table of (name, row, column) with a name placed twice or a site taken twice"""
+    names = [name for name, _, _ in placement]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise PlacementError(f"placed more than once: {', '.join(twice)}")
+    sites = [(row, column) for _, row, column in placement]
+    shared = sorted({site for site in sites if sites.count(site) > 1})
+    if shared:
+        raise PlacementError(f"sites holding two cells: {shared}")
+
+
 # ---------------------------------------------------------------- shapes
 def snap(value):
     return round(value / GRID) * GRID
@@ -43,13 +60,13 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
 
-def boxes(cell, layer, dy=0.0):
-    """Bounding boxes of a layer's polygons, sorted, moved up by dy"""
+def boxes(cell, layer, dy=0.0, *, dx=0.0):
+    """Bounding boxes of a layer's polygons, sorted, moved by dx and dy"""
     found = []
     for polygon in cell.polygons:
         if (polygon.layer, polygon.datatype) == layer:
             (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x0, y0 + dy, x1, y1 + dy))
+            found.append((x0 + dx, y0 + dy, x1 + dx, y1 + dy))
     return sorted(found)
 
 

@@ -6,8 +6,8 @@ import sys
 
 import gdstk
 
-from drawing import (BUILD, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET4, VIA2, VIA3, boxes, devices,
-                     label, rectangle, snap, via1, write)
+from drawing import (BUILD, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET4, VIA2, VIA3, PlacementError, boxes,
+                     devices, label, rectangle, snap, via1, write)
 
 # ---------------------------------------------------------------- placement
 # One row of 26 segments at one pitch, all in one orientation. Rf's four
@@ -72,10 +72,6 @@ STACK_PAD   = 0.52      # metal2, 3 and 4 around via2 and via3, over metal3's le
 CAP_GAP     = 4.0       # row edge to the capacitor's bottom plate
 CAP_SPACE   = 1.5       # bottom plate to other metal3
 CAP_TAB     = 0.8       # bottom-plate tab up to OUT's track
-
-
-class PlacementError(ValueError):
-    """The placement table cannot be drawn."""
 
 
 def stack(cell, x, y):

@@ -8,7 +8,8 @@ import sys
 import gdstk
 
 import drawing
-from drawing import BUILD, GRID, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET4, boxes, devices, label, rectangle, snap, write
+from drawing import (BUILD, GRID, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET4, PlacementError, boxes,
+                     check_sites, devices, label, rectangle, snap, write)
 
 # ---------------------------------------------------------------- placement
 # Row 0 is the input pair, one entry a finger, in one n-well on tail.
@@ -87,10 +88,6 @@ STRAP       = 1.0       # metal4 straps onto the capacitor's top plate
 FIRST_GAP   = 1.0       # ring edge of rows 0 and 1 to first's metal3
 
 
-class PlacementError(ValueError):
-    """The placement table cannot be drawn."""
-
-
 def via1(cell, x, y, pad=VIA_PAD):
     drawing.via1(cell, snap(x), snap(y), pad)
 
@@ -113,10 +110,8 @@ def kind(name):
 
 def rows(placement):
     """{row: [(column, name), ...] by column}, checked"""
+    check_sites(placement)
     names = [name for name, _, _ in placement]
-    sites = [(row, column) for _, row, column in placement]
-    if len(set(names)) != len(names) or len(set(sites)) != len(sites):
-        raise PlacementError("a name placed twice or a site holding two cells")
     found = {}
     for name, row, column in placement:
         if row not in FINGERS or (kind(name) != "dummy" and kind(name) not in FINGERS[row]):
@@ -147,14 +142,14 @@ def strip_nets(run):
     """Nets of the n + 1 contact strips of a run of n fingers"""
     if kind(run[0][1]) == "dummy":
         return ["tail", "tail"]
-    devices_ = [kind(name) for _, name in run]
+    kinds = [kind(name) for _, name in run]
     for parity in (1, 0):       # sources at the ends where the run allows
         nets = []
         for strip in range(len(run) + 1):
             if strip % 2 != parity:
                 nets.append("tail")
                 continue
-            sides = {devices_[k] for k in (strip - 1, strip) if 0 <= k < len(run)}
+            sides = {kinds[k] for k in (strip - 1, strip) if 0 <= k < len(run)}
             if len(sides) != 1:
                 break
             nets.append(PAIR[sides.pop()][1])
@@ -164,10 +159,6 @@ def strip_nets(run):
 
 
 # ---------------------------------------------------------------- cells
-def shapes(cell, layer, dx=0.0, dy=0.0):
-    return [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in boxes(cell, layer)]
-
-
 def finger_shapes(cell):
     """(strip x offsets, gate pad, diffusion box, poly box) of a one-finger cell"""
     metal = boxes(cell, MET1)
@@ -265,7 +256,7 @@ def clear_x(x, taken, room=1.0):
 
 def ring_sides(ring, dx, dy):
     """Left and right metal1 sides of a generated guard ring"""
-    sides = sorted(b for b in shapes(ring, MET1, dx, dy) if b[3] - b[1] > 2)
+    sides = [b for b in boxes(ring, MET1, dy, dx=dx) if b[3] - b[1] > 2]
     if len(sides) != 2:
         sys.exit(f"{ring.name} has {len(sides)} metal1 sides")
     return sides
@@ -354,7 +345,7 @@ def draw_load(block, cells, finger, ring, axis, y):
 # ---------------------------------------------------------------- pbias row and second stage
 def multi_finger(cell, dx, dy):
     """(strip x's, gate pads, diffusion centre y) of a generated multi-finger device"""
-    metal = shapes(cell, MET1, dx, dy)
+    metal = boxes(cell, MET1, dy, dx=dx)
     (_, d0), (_, d1) = bounding(cell, (65, 20))
     strips = sorted((b[0] + b[2]) / 2 for b in metal if b[3] - b[1] > 2 and b[1] > d0 + dy - 0.1
                     and b[3] < d1 + dy + 0.1)
@@ -386,7 +377,7 @@ def draw_pbias(block, cell, x, y):
 
 def device_ring_sides(cell, x, y):
     """metal1 sides of a generated device's own guard ring (the outermost tall strips)"""
-    tall = sorted(b for b in shapes(cell, MET1, x, y) if b[3] - b[1] > 2)
+    tall = [b for b in boxes(cell, MET1, y, dx=x) if b[3] - b[1] > 2]
     return [tall[0], tall[-1]]
 
 

@@ -96,7 +96,7 @@ The main bench at tt shows OUT following the residual with the 7 uA of DC cancel
 
 `signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
 
-`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists nothing open. When the test ratio and the search thresholds moved to static benches, `.ci/run` on a clean clone fell from 1,178 s to 838 s (14.0 minutes) on this 8-core machine, in two runs made one after the other, and the spec phase from 8,111 s to 5,108 s summed over the run folders (run.sp to run.log), 37 % less (datasheet section 10). Those runs came before tia_opamp and bias_mirror were drawn. Its five planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a half unit of 11 segments that raises every search threshold by about 0.24 unit (row search_threshold), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
+`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists nothing open. When the test ratio and the search thresholds moved to static benches, `.ci/run` on a clean clone fell from 1,178 s to 838 s (14.0 minutes) on this 8-core machine, in two runs made one after the other, and the spec phase from 8,111 s to 5,108 s summed over the run folders (run.sp to run.log), 37 % less (datasheet section 10). Those runs came before tia_opamp and bias_mirror were drawn. With all four drawn blocks extracted, `.ci/run` on a clean clone took 791 s (13.2 minutes) on the same machine, and the spec phase of `signoff run signoff/calla_sink.toml` summed 4,562 s over its run folders (`tools/run_times.py`). Its five planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a half unit of 11 segments that raises every search threshold by about 0.24 unit (row search_threshold), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
 
 ### 1.1 Array layout
 
@@ -140,7 +140,7 @@ The pair's finger order is given by the following table, left to right, with A f
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | finger | dummy | B | A A | B B | A A | B B | A A | B B | A A | B B | A A | B | dummy |
 
-`signoff run signoff/tia_opamp.toml` signs off the drawn op-amp alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 9 devices and 6 ports, 552.5 fF of extracted wiring, and a loop phase margin of 73.3 deg to 84.2 deg over the corners on benches/opamp.sp with the op-amp extracted, against 72.3 deg to 83.3 deg on its schematic. Its planted fault, which swaps the drains of input-pair fingers of the two devices, is caught by LVS.
+`signoff run signoff/tia_opamp.toml` signs off the drawn op-amp alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 9 devices and 6 ports, 552.5 fF of extracted wiring, and a loop phase margin of 73.3 deg to 84.2 deg over the corners on benches/opamp.sp with the op-amp extracted, against 72.3 deg to 83.3 deg on its schematic (`signoff sim signoff/tia_opamp.toml opamp --schematic`). Its planted fault, which swaps the drains of input-pair fingers of the two devices, is caught by LVS.
 
 ### 1.4 Bias mirror layout
 
@@ -148,7 +148,7 @@ bias_mirror is drawn by `layout/bias_mirror.py` (gdstk) in four rows of single f
 
 ![bias_mirror layout](doc/plots/bias_mirror.png)
 
-`signoff run signoff/bias_mirror.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 8 devices and 5 ports, 92.8 fF of extracted wiring, and one 8/2 PMOS finger on pbias carrying 0.996 to 1.001 times IBIAS over the corners (benches/pbias.sp). No layout fault is planted in this configuration.
+`signoff run signoff/bias_mirror.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 8 devices and 5 ports, 92.8 fF of extracted wiring, and one 8/2 PMOS finger on pbias carrying 0.996 to 1.001 times IBIAS over the corners on the extracted mirror (benches/pbias.sp). No layout fault is planted in this configuration.
 
 ### 1.5 Bench conditions
 
