@@ -79,6 +79,7 @@ gds: install
 	$(PYTHON) layout/tia_feedback.py
 	$(PYTHON) layout/tia_opamp.py
 	$(PYTHON) layout/bias_mirror.py
+	$(PYTHON) layout/half_unit.py
 
 # calla_ctrl for ngspice's d_cosim: as built for the testmode and startup
 # benches, and with the beat-mode spacing cut to 2 cycles for the search

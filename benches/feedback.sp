@@ -24,6 +24,9 @@ xdut     in out vtest inject vss  tia_feedback
 
 * ---------------------------------------------------------------- ratio from two points
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 * first point kept in variables, since the second op starts a new plot
 op
 let current = i(vout)

@@ -64,6 +64,9 @@ xrss_down  d_rdown  vg  s_rdown  0  gradient_probe  scale={1-stretch}
 
 * ---------------------------------------------------------------- sensitivities
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 op
 let unit = -i(vnominal)
 let vt_sensitivity = 100 * (i(vup) - i(vdown)) / i(vnominal) / (2 * @vvt_up[dc] / 1m)

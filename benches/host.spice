@@ -20,17 +20,18 @@ vvcm     vcm_src  0      0.8
 rvcm     vcm_src  vcm    50
 
 * ---------------------------------------------------------------- bench currents
-* Bench sources lose their current below 0.1 V of headroom, as a real
-* source does, so a supply ramp never drives a pin above VDD. Each has
-* the output resistance to VDD that the datasheet asks of the host:
-* ISINK reaches IN one to one at full code, so its resistance carries
-* supply ripple straight into the input. IBIAS reaches OUT only through
-* the op-amp's bias.
-.param r_isink_host = 1g
+* ISINK comes from the datasheet's application circuit, a regulated
+* cascode of kit devices with its own noise, flicker and output
+* resistance, on a supply branch of its own so that a deck can ripple
+* the host and the IP apart. IBIAS reaches OUT only through the op-amp's
+* bias, so it stays an ideal source with the output resistance that the
+* datasheet asks of the host. Both lose their current below 0.1 V of
+* headroom, as a real source does, so a supply ramp never drives a pin
+* above VDD. visink_meter reads the host's whole ISINK current.
+.include host_isink.spice
 .param r_ibias_host = 100meg
-* visink_meter reads the host's whole ISINK current.
-bisink   vdd      isink_host  i = 7u*tanh(max(v(vdd,isink_host),0)/0.05)
-risink   vdd      isink_host  {r_isink_host}
+vhost_supply  vdd_host  vdd  dc 0 ac 0
+xisink_host   vdd_host  isink_host  vss  host_isink
 visink_meter  isink_host  isink  0
 bibias   vdd      ibias  i = 2u*tanh(max(v(vdd,ibias),0)/0.05)
 ribias   vdd      ibias  {r_ibias_host}

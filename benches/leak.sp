@@ -41,6 +41,9 @@ rtester_hi  tpad_hi   0  10meg
 * ---------------------------------------------------------------- measurement
 * The current of each IN source is the leakage, positive into IN.
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 set num_threads=1
 op
 let in_lo_pa = i(vin_lo)*1e12

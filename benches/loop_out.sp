@@ -45,6 +45,9 @@ cw_inject inject vss  20f
 vbreak   out  amp_out  dc 0 ac 1
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 op
 let rest_mv = (v(out) - out_rest)*1000
 echo "rest_mv = $&rest_mv"

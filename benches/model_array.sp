@@ -32,6 +32,9 @@ bone     one  0    v = -i(vd0)
 ball     all  0    v = -i(vd0)-i(vd1)-i(vd2)-i(vd3)-i(vd4)-i(vd5)-i(vd6)
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 set num_threads=1
 set filetype=ascii
 op

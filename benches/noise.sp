@@ -11,15 +11,10 @@ iph      vcm  in  dc {iph_dc} ac 1
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 +        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
-* ---------------------------------------------------------------- host ISINK noise
-* The host may put 0.7 pA/rtHz on ISINK. A noiseless source scales the
-* thermal noise of rhost to that density at the run's temperature and
-* adds it to ISINK with no DC and no load. ngspice takes an instance
-* temp= on a resistor as an offset, so the scaling uses temper instead.
-rhost    host_noise  0      1k
-bhost    vdd  isink  i = v(host_noise)*0.7p/sqrt(4*1.380649e-23*(temper+273.15)*1k)
-
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 set filetype=ascii
 op
 let rest_mv = (v(out) - out_rest)*1000

@@ -11,6 +11,9 @@ xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 +        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 save out vcm vdd isink ibias vvcm#branch visink_meter#branch
 +    @m.xdut.xcore.xsteer.xcas0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xsteer.xcas1.msky130_fd_pr__nfet_01v8_lvt[id]
 +    @m.xdut.xcore.xsteer.xcas2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xsteer.xcas3.msky130_fd_pr__nfet_01v8_lvt[id]

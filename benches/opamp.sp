@@ -31,6 +31,9 @@ vprobe   inn  in   dc 0 ac 0
 iprobe   0    inn  dc 0 ac 0
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 op
 let rest_mv = (v(out) - 0.8)*1000
 echo "rest_mv = $&rest_mv"

@@ -21,6 +21,9 @@ xp_copy  drain  pbias  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8  l=2  nf=1  ad=2.3
 vdrain   drain  0      0.8
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 op
 let ibias_ua = i(vibias)*1e6
 let copy_ua = i(vdrain)*1e6

@@ -22,6 +22,9 @@ xdut     vg d0 d1 d2 d3 d4 d5 d6 0  cancel_array
 
 * ---------------------------------------------------------------- worst unit
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 op
 let unit = vector(7)
 let unit[0] = -i(vd0)

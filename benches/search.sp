@@ -40,6 +40,9 @@ vvtest   vtest_src  0  0.8
 rvtest   vtest_src  vtest  50
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 set filetype=ascii
 save out in busy valid found2 found1 found0 strobe half sel0 sel1 sel2 cmp
 if beat_mode gt 0.5

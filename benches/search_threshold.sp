@@ -16,18 +16,15 @@ calla-sink search threshold bench
 .param half_on  = 1
 .csparam light_ua = {trial - 0.5}
 
-* With OUT within about 15 mV of VCM, Newton, gmin stepping and source
-* stepping can all miss the operating point, and ngspice's fallback, a
-* transient op, then stops short of DC. 1 TOhm from every node to ground
-* lets each point converge, and at IN it draws under 1 pA.
-.option rshunt=1e12
-
 vsupply  vdd  0  {vdd}
 iph      vcm  in  dc {iph_dc}
 xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 +        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 save out vcm half vdd
 let lo = (light_ua - 0.1)*1u
 let hi = (light_ua + 0.1)*1u

@@ -39,6 +39,9 @@ vvtest   vtest_src  0  0.8
 rvtest   vtest_src  vtest  50
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 save out vdd isink sel0 sel1 sel2 xdut.xcore.pbias xdut.xcore.ncas
 tran 1u 3m 0 2u uic
 let out_final = v(out)[length(v(out)) - 1]

@@ -17,6 +17,9 @@ xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 +        tser tshunt tout vtest tpad half strobe cmp  calla_sink
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 save out tpad vtest vcm tser tshunt vdd
 dc vvtest 0.3 1.3 0.5
 if length(v(tpad)) ne 3

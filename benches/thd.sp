@@ -14,6 +14,9 @@ xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 save out vcm vdd isink
 op
 let rest_mv = (v(out) - out_rest)*1000

@@ -300,11 +300,11 @@ def fit_parameters(corner, temp_c, array_text, array_one, array_all, tia_text, t
 
 
 def circuit_in_rms(plot, low=BAND[0], high=BAND[1]):
-    """Whole-circuit input noise without the host's ISINK allowance, as row noise takes it."""
+    """Whole-circuit input noise without the host's ISINK source, as row noise takes it."""
     total, groups = noise.split(plot, low, high)
     if "isink_host" not in groups:
-        raise ModelError("the whole-circuit noise plot has no host ISINK allowance (rhost)")
+        raise ModelError("the whole-circuit noise plot has no host ISINK source (xisink_host)")
     own = total ** 2 - groups["isink_host"] ** 2
     if own <= 0:
-        raise ModelError("the whole-circuit noise is all host ISINK allowance")
+        raise ModelError("the whole-circuit noise is all host ISINK source")
     return math.sqrt(own)

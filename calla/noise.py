@@ -26,7 +26,7 @@ SOURCES = [
     ("opamp",      r"\.x(amp|bias)\."),
     ("switches",   r"\.x(steer|mux)\."),
     ("photodiode", r"^rpd$"),
-    ("isink_host", r"^rhost$"),
+    ("isink_host", r"\.xisink_host\."),
     ("bench",      r"^[rv]\w*$"),
 ]
 
@@ -153,7 +153,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     if "isink_host" not in groups:
-        print("error: the noise plot has no host ISINK allowance (rhost)", file=sys.stderr)
+        print("error: the noise plot has no host ISINK source (xisink_host)", file=sys.stderr)
         return 1
     own = math.sqrt(max(total ** 2 - groups["isink_host"] ** 2, 0.0))
     print(f"in_rms_pa = {own * 1e12:.4f}")

@@ -65,9 +65,9 @@ def test_printed_figures_read_back_by_name():
 
 def test_circuit_noise_without_the_host_source_fails(noise_raw):
     plot = rawfile.read(noise_raw)
-    plot = {name: value for name, value in plot.items() if "rhost" not in name}
+    plot = {name: value for name, value in plot.items() if "xisink_host" not in name}
     plot["inoise_spectrum"] = plot["onoise_spectrum"] = np.hypot(np.real(plot["onoise_r1"]), np.real(plot["onoise_r2"]))
-    with pytest.raises(ModelError, match="rhost"):
+    with pytest.raises(ModelError, match="xisink_host"):
         bench.noise_figures(white_model(CASE_WHITE), 3, plot)
 
 

@@ -7,9 +7,13 @@ iin      0    in   dc 0 ac 1
 r1       in   mid  1k
 r2       mid  0    2k
 
-* host allowance as in the noise bench, 0.7 pA/rtHz into in
-rhost    host_noise  0  1k
-bhost    0    in   i = v(host_noise)*0.7p/sqrt(4*1.380649e-23*(temper+273.15)*1k)
+* host ISINK source, here a white 0.7 pA/rtHz into in, named as the
+* benches name the application circuit
+.subckt host_white out
+rnoise   host_noise  0  1k
+bnoise   0    out  i = v(host_noise)*0.7p/sqrt(4*1.380649e-23*(temper+273.15)*1k)
+.ends host_white
+xisink_host  in  host_white
 
 .control
 set filetype=ascii

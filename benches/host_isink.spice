@@ -1,0 +1,47 @@
+* ------------------------------------------------------------------
+* host_isink.spice  application circuit for the host's ISINK
+* ------------------------------------------------------------------
+* A degenerated pfet_01v8 source with a regulated cascode, from the
+* kit's devices. The gain-boosting amplifier and the host's filtered
+* bias are behavioural and noiseless, as stated in the datasheet.
+
+.subckt host_isink vdd out vss
+.param iref = 7u
+.param boost_gain = 30
+.param boost_pole = 1meg
+.param rboost = 1meg
+.param x_drop = 0.34
+.param cascode_drop = 0.95
+
+* ---------------------------------------------------------------- source
+* 0.2 V of degeneration at 7 uA. gm*R near 2 divides the device's own
+* noise by about 9, so the resistor's 4kT/R sets most of the output noise.
+xrdeg    vdd      source   vss  sky130_fd_pr__res_high_po  w=0.69  l=60
+xsource  x        g1       source   vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
+
+* ---------------------------------------------------------------- regulated cascode
+* Low-Vt, because its gate sits about 1.1 V below VDD at ss_cold
+xcascode out      g2       x        vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  ad=5.8   as=5.8   pd=40.6  ps=40.6
+
+* Gain-boosting amplifier, behavioural: gain 30 from x to the cascode
+* gate, referred to VDD as its pfet stage would be, one pole at 1 MHz,
+* clipped at the rails
+vxset    vdd      xset     {x_drop}
+bboost   boost    0        v = max(min(v(vdd) - cascode_drop - boost_gain*(v(x) - v(xset)), v(vdd)), v(vss))
+rpole    boost    g2       {rboost}  noisy=0
+cpole    g2       vdd      {1/(2*3.14159265*boost_pole*rboost)}
+
+* ---------------------------------------------------------------- host bias
+* A replica leg sets the source's gate. The host filters it through a
+* noiseless 1 TOhm into 1 nF. A power-up buffer drives the filter to the
+* replica during the first 50 us of a transient, from the supply so that
+* the replica is not loaded, and is off at every operating point and
+* small-signal analysis.
+iref     replica  vss      {iref}
+xrrep    vdd      rep_src  vss  sky130_fd_pr__res_high_po  w=0.69  l=60
+xrep     replica  replica  rep_src  vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
+rfilter  replica  g1       1e12  noisy=0
+cfilter  g1       vdd      1n
+bstart   vdd      g1       i = (time > 0 && time < 50u) ? 1m*v(replica, g1) : 0
+
+.ends host_isink
