@@ -187,6 +187,9 @@ crossings: install gds cosim
 	-$(CROSS) main     --corner $(CROSSINGS) --out build/crossings/main
 	-$(CROSS) vcm      --corner $(CROSSINGS) --at cancel=0,7 --out build/crossings/vcm
 	-signoff sim -j 4 review/crossings_feedback.toml feedback --corner $(CROSSINGS) --out build/crossings/feedback
+	-signoff sim -j 4 review/crossings_opamp.toml opamp --corner $(CROSSINGS) --out build/crossings/opamp
+	-signoff sim -j 4 review/crossings_bias.toml pbias --corner $(CROSSINGS) --out build/crossings/pbias
+	-signoff sim -j 4 review/crossings_half.toml half --corner $(CROSSINGS) --out build/crossings/half
 	-$(CROSS) search_cmp --corner $(CROSSINGS) --samples 0 --out build/crossings/search_cmp
 	-$(CROSS) psrr     --corner $(CROSSINGS) --at cancel=0,7 --out build/crossings/psrr
 	-$(CROSS) noise    --corner $(CROSSINGS) --at cancel=7 --out build/crossings/noise

@@ -33,5 +33,12 @@ echo "ibias_ua = $&ibias_ua"
 echo "copy_ua = $&copy_ua"
 echo "copy_ratio = $&copy_ratio"
 echo "vsg_pbias = $&vsg_pbias"
+
+* the same finger at the tail device's VSD of 0.231 V at tt
+let drain_tail = v(vdd) - 0.231
+alter vdrain dc = $&drain_tail
+op
+let copy_ratio_tail = i(vdrain)/i(vibias)
+echo "copy_ratio_tail = $&copy_ratio_tail"
 .endc
 .end
