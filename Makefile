@@ -16,7 +16,7 @@ SIM     := signoff sim $(CONFIG)
 COSIM   := build/cosim/calla_ctrl.vvp
 COSIM_SEARCH := build/cosim/calla_ctrl_spacing2.vvp
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid clk_range tia
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid clk_range tia mim_overlap
 
 all: typ
 
@@ -197,6 +197,12 @@ crossings: install gds cosim
 	-$(CROSS) search_threshold --corner $(CROSSINGS) --samples 0 --at trial=1,2,3,4,5,6,7 --out build/crossings/search_threshold
 	-$(CROSS) search   --corner $(CROSSINGS) --samples 0 --at light=$(SEARCH_LIGHT) --at tone=0 --at beat=0 --out build/crossings/search_steady
 	-$(CROSS) search   --corner $(CROSSINGS) --samples 0 --at light=3.35,4.9,5.62 --at tone=2 --at beat=0,1 --out build/crossings/search_pulse
+
+# the loop with the MIM overlap wiring that Magic's extraction adds taken
+# out of copies of the extracted netlists
+mim_overlap: install gds
+	$(SIM) loop --corner $(CORNERS) --at cancel=0,7 --at testmode=0 --out build/mim/loop
+	$(PYTHON) tools/mim_overlap.py build/mim/loop/spec/loop build/mim/overlap
 
 loopcheck: install gds
 	$(SIM) loop_out --corner tt --at cancel=0,7
