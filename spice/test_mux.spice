@@ -13,8 +13,14 @@ xs1n  inject  tser     middle  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  ad
 xs1p  inject  tser_b   middle  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ID/W 17 uA/um at VSG 0.8
 
 * S2, input side
-xs2n  in      tser     middle  vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 0.74 kOhm at ss_cold, least junction on IN
-xs2p  in      tser_b   middle  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5  l=0.35  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 0.74 kOhm at ss_cold, least junction on IN
+* Two fingers, as drawn, with IN on the strip they share, which about halves
+* IN's junction. Each finger is its own instance, since the models are binned
+* by finger width, and its ad, as, pd and ps are its share of the drawn strips
+* as Magic extracts them.
+xs2n1 in      tser     middle  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.5  l=0.15  ad=0.4125  as=0.775  pd=2.83  ps=5.62  $ S2 as drawn 0.87 kOhm at ss_cold
+xs2n2 in      tser     middle  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.5  l=0.15  ad=0.4125  as=0.775  pd=2.83  ps=5.62
+xs2p1 in      tser_b   middle  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.3625  as=0.725  pd=2.79  ps=5.58
+xs2p2 in      tser_b   middle  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.3625  as=0.725  pd=2.79  ps=5.58
 
 * S3, shunt to VCM
 xs3n  middle  tshunt   vcm     vss  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ only holds off-leakage of S1
@@ -35,12 +41,5 @@ xithn  tshunt_b  tshunt  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0
 xithp  tshunt_b  tshunt  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xiton  tout_b    tout    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xitop  tout_b    tout    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
-
-* ---------------------------------------------------------------- wiring
-cw_middle   middle    vss  5f   $ wire estimate
-cw_padside  padside   vss  10f  $ wire estimate
-cw_tser_b   tser_b    vss  10f  $ wire estimate
-cw_tshunt_b tshunt_b  vss  5f   $ wire estimate
-cw_tout_b   tout_b    vss  5f   $ wire estimate
 
 .ends test_mux
