@@ -75,7 +75,7 @@ TRACKS = {
 
 # ---------------------------------------------------------------- geometry, um
 GAP          = 1.6       # ring to ring between columns
-MIDDLE       = 1.6       # channel 1, row 0's rings to row 1's
+ROW_GAP      = 1.6       # row 0's rings to row 1's, across channel 1
 CHANNEL      = 1.0       # ring edge to the first gate track
 TRACK        = 0.8       # gate track pitch
 TRACK_WIDTH  = 0.3
@@ -87,6 +87,7 @@ METAL3_SPACE = 0.3
 METAL_SPACE  = 0.14      # metal1 and metal2
 MET1_AREA    = 0.083     # metal1's least area, um2
 RISER        = 0.4       # ring edge to a driver's riser
+HEAD_STUB    = 0.3       # metal1 from the resistor's top head
 
 
 # ---------------------------------------------------------------- generated cells
@@ -180,7 +181,7 @@ class Block:
         self.top = top
         self.track_y = track_y  # (channel, net) -> y
         self.reach = {}         # (channel, net) -> [x]
-        self.middle = {}        # net -> [x] on channel 1's metal3
+        self.level = {}         # net -> [x] on channel 1's metal3 at y = 0
         self.bridges = []       # (net, x0, x1)
         self.risers = []        # (net, x, y0, y1)
 
@@ -236,7 +237,7 @@ def place_rows(shapes, centre):
     origin = {}
     for name, row, column in PLACEMENT:
         box = shapes[DEVICES[name][0]]["box"]
-        y = -MIDDLE / 2 - box[3] if row == 0 else MIDDLE / 2 - box[1]
+        y = -ROW_GAP / 2 - box[3] if row == 0 else ROW_GAP / 2 - box[1]
         origin[name] = (centre[column], snap(y))
     return origin
 
@@ -277,10 +278,10 @@ def draw_device(block, name, row, shape, origin):
     # the diffusion's end, to the nearest contact on the row's side. Its
     # own contact, left alone, is grown to metal1's least area.
     for pad in far:
-        middle = (pad[0] + pad[2]) / 2
-        finger = next(f for f in shape["fingers"] if f[0] <= middle <= f[2])
+        pad_x = (pad[0] + pad[2]) / 2
+        finger = next(f for f in shape["fingers"] if f[0] <= pad_x <= f[2])
         contact = min((c for c in shape["contacts"] if side(c, diffusion) == gate_side),
-                      key=lambda c: abs((c[0] + c[2]) / 2 - middle))
+                      key=lambda c: abs((c[0] + c[2]) / 2 - pad_x))
         if not (finger[1] < contact[3] if gate_side == "bottom" else finger[3] > contact[1]):
             sys.exit(f"{name}: the poly strap misses a finger")
         rectangle(top, (66, 20), dx + min(contact[0], finger[0]), dy + contact[1],
@@ -328,7 +329,7 @@ def draw_bridges(block, columns, vias):
             x0, x1 = min(xn, xp) - STRIP_PAD[0] / 2, max(xn, xp) + STRIP_PAD[0] / 2
             rectangle(block.top, MET2, x0, yn - STRIP_PAD[1] / 2, x1, yp + STRIP_PAD[1] / 2)
             block.bridges.append((net, snap(x0), snap(x1)))
-            block.middle.setdefault(net, []).append(snap((x0 + x1) / 2))
+            block.level.setdefault(net, []).append(snap((x0 + x1) / 2))
 
     ordered = sorted(block.bridges, key=lambda b: b[1])
     for first, second in zip(ordered, ordered[1:]):
@@ -349,7 +350,7 @@ def draw_risers(block, columns, left, right):
         for channel in (0, 2):
             block.reach.setdefault((channel, net_in), []).append(x_in)
         block.reach.setdefault((2, net_out), []).append(x_out)
-        block.middle.setdefault(net_out, []).append(x_out)
+        block.level.setdefault(net_out, []).append(x_out)
 
     ordered = sorted(block.risers, key=lambda r: r[1])
     for first, second in zip(ordered, ordered[1:]):
@@ -366,7 +367,7 @@ def draw_channel_track(block):
     """One metal3 level at y = 0 for every net with more than one point in channel 1"""
     riser_xs = {x for _, x, _, _ in block.risers}
     spans = []
-    for net, xs in sorted(block.middle.items()):
+    for net, xs in sorted(block.level.items()):
         if len(xs) < 2:
             continue
         for x in xs:
@@ -376,7 +377,8 @@ def draw_channel_track(block):
         rectangle(block.top, MET3, min(xs) - METAL3 / 2, -METAL3 / 2, max(xs) + METAL3 / 2, METAL3 / 2)
 
     # risers that pass through y = 0 must keep clear of the spans too
-    spans += [(net, x - METAL3 / 2, x + METAL3 / 2) for net, x, y0, y1 in block.risers if min(y0, y1) < 0 < max(y0, y1)]
+    spans += [(net, x - METAL3 / 2, x + METAL3 / 2) for net, x, y0, y1 in block.risers
+              if min(y0, y1) < 0 < max(y0, y1)]
     for index, first in enumerate(spans):
         for second in spans[index + 1:]:
             if first[0] != second[0] and max(first[1], second[1]) - min(first[2], second[2]) < METAL3_SPACE:
@@ -391,9 +393,9 @@ def draw_resistor(block, name, shape, origin):
     upper, lower = shape["heads"]
 
     x = snap(dx + (upper[0] + upper[2]) / 2)
-    rectangle(top, MET1, x - 0.15, dy + upper[1] + 0.5, x + 0.15, VIA_PAD / 2)
+    rectangle(top, MET1, x - HEAD_STUB / 2, dy + upper[1] + 0.5, x + HEAD_STUB / 2, VIA_PAD / 2)
     via1(top, x, 0.0, VIA_PAD)
-    block.middle.setdefault(DEVICES[name][2][0], []).append(x)
+    block.level.setdefault(DEVICES[name][2][0], []).append(x)
 
     # the vss track crosses the ring's sides
     bulk = ROWS[0][0]
