@@ -80,6 +80,7 @@ gds: install
 	$(PYTHON) layout/tia_opamp.py
 	$(PYTHON) layout/bias_mirror.py
 	$(PYTHON) layout/half_unit.py
+	$(PYTHON) layout/test_mux.py
 
 # calla_ctrl for ngspice's d_cosim: as built for the testmode and startup
 # benches, and with the beat-mode spacing cut to 2 cycles for the search
