@@ -25,14 +25,17 @@ xcas7     sw7         vg          d7          vss  sky130_fd_pr__nfet_01v8_lvt w
 * L = 1 um keeps subthreshold leakage into IN negligible at ff_hot. Kept
 * small, because each gate on VDD couples the supply into IN through its
 * own channel capacitance.
-xin0      in          in_gate0    sw0         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin1      in          in_gate1    sw1         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin2      in          in_gate1    sw2         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin3      in          in_gate2    sw3         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin4      in          in_gate2    sw4         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin5      in          in_gate2    sw5         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin6      in          in_gate2    sw6         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xin7      in          in_gate7    sw7         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Drawn in pairs that share one IN strip (0.29 x 1 um, 2.58 um around
+* with both gate edges), so each switch carries half of it on IN: ad 0.145,
+* pd 1.29. The sw side keeps a strip of its own.
+xin0      in          in_gate0    sw0         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.145 as=0.29  pd=1.29  ps=2.58
+xin1      in          in_gate1    sw1         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.145 as=0.29  pd=1.29  ps=2.58
+xin2      in          in_gate1    sw2         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.145 as=0.29  pd=1.29  ps=2.58
+xin3      in          in_gate2    sw3         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.145 as=0.29  pd=1.29  ps=2.58
+xin4      in          in_gate2    sw4         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.145 as=0.29  pd=1.29  ps=2.58
+xin5      in          in_gate2    sw5         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.145 as=0.29  pd=1.29  ps=2.58
+xin6      in          in_gate2    sw6         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.145 as=0.29  pd=1.29  ps=2.58
+xin7      in          in_gate7    sw7         vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.145 as=0.29  pd=1.29  ps=2.58
 
 * ---------------------------------------------------------------- DUMP-side switches
 * Source follower from VDD when on, so the cascode drain sits near VDD - VGS
@@ -97,13 +100,5 @@ xdump7na  dump_gate7  half        dump_stack7 vss  sky130_fd_pr__nfet_01v8     w
 xdump7nb  dump_stack7 in_gate7    vss         vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xdump7pa  dump_gate7  half        vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 xdump7pb  dump_gate7  in_gate7    vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
-
-* ---------------------------------------------------------------- wire estimates
-cw_in          in          vss  25f
-cw_vg          vg          vss  20f
-cw_in_gate1    in_gate1    vss  5f
-cw_in_gate2    in_gate2    vss  10f
-cw_dump_gate1  dump_gate1  vss  5f
-cw_dump_gate2  dump_gate2  vss  10f
 
 .ends cancel_steer
