@@ -79,6 +79,7 @@ gds: install
 	$(PYTHON) layout/tia_feedback.py
 	$(PYTHON) layout/tia_opamp.py
 	$(PYTHON) layout/bias_mirror.py
+	$(PYTHON) layout/cancel_steer.py
 	$(PYTHON) layout/half_unit.py
 	$(PYTHON) layout/test_mux.py
 
