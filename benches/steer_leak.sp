@@ -52,6 +52,9 @@ xcas_replica   vdd  vg  d_replica  vss  sky130_fd_pr__nfet_01v8_lvt  w=20  l=1  
 .option gmin=1e-15
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 set num_threads=1
 op
 
