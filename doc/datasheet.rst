@@ -117,12 +117,14 @@ provide, as the benches apply it.
      - in
      - 7 uA sourced from VDD into the reference leg. The pin sits at least
        0.570 V below VDD at every corner with mismatch (row vref_headroom,
-       ss_cold, extracted array), so the host's source must keep its
-       current with 0.5 V across it. ISINK reaches IN one to one at full
-       code, so its noise must stay at or below 0.7 pA/rtHz from 1 Hz to
-       20 kHz, and its output resistance to VDD must be at least 1 GOhm,
+       ss_cold, extracted array), so the host's source must hold its
+       current within 1 % with 0.57 V across it. ISINK reaches IN one to
+       one at full code, so the source's noise must stay at or below
+       120 pA rms from 1 Hz to 20 kHz, flicker included, and its output
+       resistance to VDD must be at least 1 GOhm from 10 Hz to 1 kHz,
        because supply ripple across it flows into IN (section 5, row
-       supply_sensitivity).
+       supply_sensitivity). Section 2.1 gives a source that meets all
+       three, which every bench uses.
    * - IBIAS
      - in
      - 2 uA sourced from VDD into the bias mirror. The pin sits at least
@@ -192,7 +194,103 @@ provide, as the benches apply it.
 
 The noise figures in this datasheet leave out excess (1/f) noise of
 res_high_po, because the kit models none, although Rss and Rf carry DC.
-ISINK's own noise is counted only where a row says so (row noise_host).
+The noise of the ISINK source of section 2.1 is counted only where a row
+says so (row noise_host). Every other noise figure subtracts its
+devices' share.
+
+2.1 ISINK application circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A current source that meets the ISINK requirements within 0.57 V is a
+degenerated PMOS with a regulated cascode. The benches take ISINK from
+the circuit below (benches/host_isink.spice), built from the kit's
+devices with their noise and flicker. Its gain-boosting amplifier and the
+host's filtered bias are behavioural and noiseless, because the
+amplifier's noise reaches the output divided by the cascode's own gain,
+and a bias filtered below 1 Hz carries no in-band noise.
+
+.. code-block:: text
+
+   VDD --[Rdeg]--+-- xsource (gate g1) --x-- xcascode (gate g2) --> ISINK pin
+                 |                       |            ^
+        replica leg, 1 TOhm/1 nF     boost amplifier: g2 = VDD - 0.95 V
+        filter to g1                 - 30 (x - (VDD - 0.34 V)), pole 1 MHz
+
+The following table gives its devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Device
+     - Kind and size
+     - Role
+   * - Rdeg
+     - res_high_po, w 0.69 um, l 60 um (about 28.6 kOhm)
+     - 0.20 V of degeneration at 7 uA. Its 4kT/R sets most of the
+       output noise.
+   * - xsource
+     - pfet_01v8, W 200 um, L 2 um
+     - source device in weak inversion, with 0.11 V to 0.17 V across it
+       over the corners. The degeneration divides its own noise power by
+       (1 + gm Rdeg)^2.
+   * - xcascode
+     - pfet_01v8_lvt, W 20 um, L 1 um
+     - cascode. Low-Vt, because its gate sits about 1.1 V below VDD at
+       ss_cold.
+   * - boost amplifier
+     - behavioural, gain 30 referred to VDD, one pole at 1 MHz, output
+       clipped at the rails
+     - holds x at VDD - 0.34 V, which multiplies the cascode's output
+       resistance by about 30.
+   * - replica leg and filter
+     - Rdeg and xsource again, diode-connected, fed by an ideal 7 uA to
+       VSS, through a noiseless 1 TOhm into 1 nF to VDD
+     - sets g1 so that the output is 7 uA at every corner. A power-up
+       buffer charges the filter in the first 50 us of a transient.
+
+The source's own bench (benches/host_isink.sp, ``signoff sim
+signoff/calla_sink.toml host_isink --corner tt,ss_cold,ff_hot``) holds
+the pin 0.57 V below VDD at every corner and gives the figures below.
+Compliance is the least voltage across the source at which its current
+stays within 1 % of its value with 0.9 V across it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current (uA)
+     - Output resistance, worst 10 Hz to 1 kHz (GOhm)
+     - Noise, 1 Hz to 20 kHz (pA rms)
+     - Noise at 1 Hz and 20 kHz (pA/rtHz)
+     - Ripple into the pin (pA/mV)
+     - Compliance (V)
+   * - tt
+     - 6.954
+     - 1.75
+     - 106.4
+     - 17.1, 0.66
+     - 0.57
+     - 0.285
+   * - ss_cold
+     - 6.952
+     - 1.69
+     - 94.8
+     - 14.5, 0.60
+     - 0.59
+     - 0.290
+   * - ff_hot
+     - 6.956
+     - 1.74
+     - 118.6
+     - 19.9, 0.73
+     - 0.57
+     - 0.275
+
+The current is 0.65 % under 7 uA at every corner, because the replica's
+source device has its whole VSG across it and the output's about 0.12 V.
+The whole circuit's rest points carry that (about -17 mV at CANCEL=7),
+and a host that trims its reference removes it.
 
 3 Controller
 ------------

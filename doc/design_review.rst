@@ -14,11 +14,13 @@ taken and the run that covers it. Findings N1 and N2 come from a second
 reading of the plan and the specification, R10 to R12 from the review
 of the first landed schematic, R13 to R17 from the review of the second
 landing, S1 to S5 from the review of the search and the drawn
-feedback network before their design, and T1 to T5 from the review of
-the third landing. The covering runs are rows of
-``signoff/calla_sink.toml`` unless the table says otherwise. Those rows
-simulate cancel_array and tia_feedback as extracted from their layouts and
-every other block as its schematic.
+feedback network before their design, T1 to T5 from the review of
+the third landing, V1 to V3 from the review of the fourth landing, and
+X1 to X3 and W1 to W2 from two reviews of the host's ISINK source
+(architecture, section 13), whose changes were not taken. The covering
+runs are rows of ``signoff/calla_sink.toml`` unless the table says
+otherwise. Those rows simulate all eight analog blocks as extracted
+from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +294,65 @@ every other block as its schematic.
        host's choice between the modes.
      - The search bench in both modes at the crossings (``make
        crossings``).
+   * - V1
+     - The offset bench at ss_cold (samples 7 and 29), and the same
+       samples of the threshold bench without its 1 TOhm shunts, found
+       their operating points only by source stepping, because
+       search_cmp's SR latch had both inputs high at DC and so two stable
+       states and a midpoint. The threshold deck's shunts hid this.
+     - medium
+     - STROBE is a third input of q_b's gate, so the latch has one state at
+       DC and q holds a decision only while STROBE is high, when calla_ctrl
+       takes it. The shunts left the threshold deck. Every deck deselects
+       ngspice's transient operating point (``optran 1 1 1 0 10u 0``), so a
+       failed operating point stops the run with an error.
+     - Every deck's own error on a failed operating point, and
+       tests/test_decks.py, which refuses a deck that keeps the fallback.
+   * - V2
+     - Magic's extraction counts a MIM's metal4-over-metal3 overlap as
+       wiring: 427 fF from IN to OUT in tia_feedback and 131 fF from first
+       to zero in tia_opamp, which silicon does not have.
+     - low
+     - The datasheet states both as an extraction artefact, with the loop
+       figures of a run that takes them out of copies of the extracted
+       netlists beside the signed-off ones (section 9).
+     - ``make mim_overlap`` (tools/mim_overlap.py).
+   * - V3
+     - Row supply_sensitivity judged an ideal ISINK with 1 GOhm. A kit
+       cascoded PMOS of 7 uA within the pin's compliance gave 0.2 to
+       1.9 GOhm and about twice the 0.7 pA/rtHz that row noise_host
+       allowed, so the host's requirements were at the edge of what a
+       host can build.
+     - medium
+     - The datasheet gives the host an application circuit (section 2.1),
+       a degenerated pfet_01v8 source with a regulated cascode, and every
+       bench takes ISINK from it. The requirement is restated as in-band
+       noise with flicker, output resistance and compliance.
+     - Rows noise_host and supply_sensitivity with that source, which
+       print its share beside the IP's own, and the source's own bench
+       (benches/host_isink.sp).
+   * - X1 to X3
+     - A 1:4 reference leg (28 uA of ISINK) was proposed to cut the host's
+       share. A host source of four times the current built the same way
+       has a quarter of the output resistance, so the ripple at IN is
+       unchanged (X1). Its noise grows as the square root of the current,
+       so the gain on the host's noise is only 6 dB for 21 uA more (X2).
+       The locked ratio row divides by seven (X3).
+     - high
+     - Not taken. The IP's input stays as built and the host gets an
+       application circuit (V3).
+     - Rows noise_host and supply_sensitivity with the application
+       circuit.
+   * - W1 to W2
+     - A pin moved below VG through a pfet follower was proposed to give the
+       host more compliance. At ss_cold the follower's VSG is 0.63 V, so
+       the reference cascode keeps 5 mV and the bias finger's conductance
+       gives 1.9 to 3.3 pA/mV at IN (W1). Inside the loop bandwidth any
+       current into the pin reaches IN, so the pin's capacitance to a
+       rippling supply adds 1.9 pA/mV for 0.3 pF (W2).
+     - high
+     - Not taken, for the same reason as X1 to X3.
+     - Rows vref_headroom and supply_sensitivity.
 
 2 Crossings
 -----------

@@ -42,15 +42,26 @@ Steering switches set the supply rejection
 
 Comparator latch held at its midpoint
    With search_cmp in the top cell, the supply bench read 4.2 uA more than
-   the comparator could draw. Its SR latch holds its state while STROBE is
+   the comparator could draw. Its SR latch held its state while STROBE was
    low, and before any strobe the operating point found the latch's
    metastable midpoint (q at 0.72 V at tt), which a noiseless transient
-   never leaves, so both NAND gates conducted. A silicon latch leaves that
-   point within nanoseconds. An .ic on q inside search_cmp holds q low
-   while each transient finds its start, and the idle current is 0.02 nA.
-   A .nodeset was tried first and does not serve, because ngspice drops it
-   when the operating point falls back to gmin stepping. A plain .op still
-   shows the midpoint, so the idle current is read from a transient.
+   never leaves, so both NAND gates conducted. An .ic on q first held q low
+   in each transient. The latch also had two stable states at DC, so the
+   whole circuit's operating point needed gmin or source stepping, and at
+   ss_cold the offset bench (samples 7 and 29) found it only by source
+   stepping. STROBE is now a third input of q_b's NAND gate, so while
+   STROBE is low q is low, the latch has one state at DC and the .ic is
+   gone. q holds a decision only while STROBE is high, which is when
+   calla_ctrl takes it.
+
+ISINK source out of saturation
+   The first application circuit for the host's ISINK had a 40/4 source
+   device with its drain held 0.36 V below VDD. In moderate inversion it
+   had only 0.16 V across it at tt and ran near triode, so the regulated
+   cascode gave 0.35 GOhm (benches/host_isink.sp at tt), a third of the
+   1 GOhm asked of the host. A 200/2 device runs in weak inversion and
+   saturates with about 0.1 V, and with its drain held 0.34 V below VDD
+   the source gives 1.69 to 1.75 GOhm.
 
 Feedback resistor body on a global node
    tia_feedback had no vss pin, so its res_high_po bodies were tied to node 0
@@ -178,15 +189,24 @@ Threshold read from a transient operating point
    -0.04. Newton, gmin stepping and source stepping had all failed at the
    sweep's first light (6.4 uA), and ngspice's fallback transient
    operating point left OUT 70 mV short of DC, so the transimpedance read
-   -131 kOhm. With 100 source steps that point converged, but at the
-   ss_passive_low crossing trial 1 then failed the same way, with OUT
-   within 15 mV of VCM. The deck now sets rshunt to 1 TOhm from every node
-   to ground, which draws under 1 pA at IN. All 1,196 runs of the deck at
-   the three corners and the five crossings, with and without mismatch,
-   then converged without the transient fallback, and the sample reads
-   -0.037 unit. The deck also refuses a sweep whose three points do not
-   lie on one line of 100 kOhm to 400 kOhm, and the static testmode deck
-   refuses a bowed VTEST sweep in the same way.
+   -131 kOhm. The deck then set rshunt to 1 TOhm from every node to ground,
+   which hid the cause: search_cmp's latch had two stable states at DC
+   (section 1, Comparator latch held at its midpoint). With the latch given
+   one state, the shunts are gone, and every deck deselects the transient
+   operating point (``optran 1 1 1 0 10u 0``), so a failed operating point
+   stops the run with an error rather than giving a figure. The deck also
+   refuses a sweep whose three points do not lie on one line of 100 kOhm
+   to 400 kOhm, and the static testmode deck refuses a bowed VTEST sweep in
+   the same way.
+
+ISINK source off after a supply ramp
+   The application circuit's power-up switch first took its charge from
+   the replica leg, whose 7 uA charges the 1 nF bias filter at only 7 mV
+   per us. When the switch opened after 50 us the filter still held the
+   source's gate near VDD, so the start-up bench at ss_cold ended with OUT
+   at 0.016 V (rest -784 mV). The switch is now a buffer that drives the
+   filter from the supply to the replica's voltage without loading it, and
+   OUT settles 0.033 ms after the ramp.
 
 Test-mode plot run refused its reset row
    ``make plots`` first ran the testmode_sequence bench with reset_case
