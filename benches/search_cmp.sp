@@ -66,7 +66,7 @@ xrx_q    q  vss vss vdd vdd  q_rx  sky130_fd_sc_hd__buf_1
 cw_q_rx  q_rx  vss  20f
 
 .control
-save out ref out_src ref_src strobe q vcmp#branch
+save out ref out_src ref_src strobe q v(xdut.reset_b) vcmp#branch
 let half_vdd = vdd_level/2
 let high_level = 0.9*vdd_level
 let low_level = 0.1*vdd_level
@@ -76,8 +76,8 @@ compose timed_wanted values 0 1 0 1 0
 repeat 1
 
 * ================================================================ extremes
-* OUT at 1.51 V, 0.15 V, 1.51 V and 0.15 V. Every decision after the
-* first turns q over, so a stuck latch counts as wrong.
+* OUT at 1.51 V, 0.15 V, 1.51 V and 0.15 V. q is read while strobe is
+* still high, and a latch stuck at either level gets two of them wrong.
 let t_stop = 4*strobe_period + 1u
 tran 10n $&t_stop 0 200n
 let extremes_wrong = 0
@@ -93,8 +93,9 @@ while k < 4
 end
 echo "extremes_wrong = $&extremes_wrong"
 
-* idle current at the operating point, then holding low and high, each
-* over the last 20 us before the next strobe
+* idle current at the operating point, then after a low and after a high
+* decision, each over the last 20 us before the next strobe. Strobe low
+* clears the SR latch, so q must be low in both windows.
 let t_low_end = 1u + 3*strobe_period
 let t_low_start = t_low_end - 20u
 let t_high_end = 1u + 4*strobe_period
@@ -102,9 +103,17 @@ let t_high_start = t_high_end - 20u
 let idle_op = -1
 let idle_low = -1
 let idle_high = -1
+let q_idle_low = 10
+let q_idle_high = 10
 meas tran idle_op avg vcmp#branch from=0.1u to=0.9u
 meas tran idle_low avg vcmp#branch from=$&t_low_start to=$&t_low_end
 meas tran idle_high avg vcmp#branch from=$&t_high_start to=$&t_high_end
+meas tran q_idle_low max v(q) from=$&t_low_start to=$&t_low_end
+meas tran q_idle_high max v(q) from=$&t_high_start to=$&t_high_end
+if (q_idle_low gt low_level) or (q_idle_high gt low_level)
+  echo "error: q not cleared between strobes"
+  break
+end
 let idle_na = -1e9*min(min(idle_op, idle_low), idle_high)
 echo "idle_na = $&idle_na"
 
@@ -234,7 +243,10 @@ echo "kickback_ref_mv = $&kickback_ref_mv"
 
 * ================================================================ timed decisions
 * 1 mV either side of the trip point, twice each sign, after a first
-* strobe 0.6 V above it that sets q low.
+* strobe 0.6 V above it that is not timed. A high decision is timed on q.
+* A low decision leaves q low from the strobe's rise, so it is timed on
+* the latch buffer's output reset_b, whose fall stops set_b from falling,
+* and q must stay low until the read.
 let level_preset = offset + 0.6
 let level_below = offset - 1m
 let level_above = offset + 1m
@@ -269,10 +281,14 @@ while k < 5
     if timed_wanted[k] eq 1
       meas tran t_settled when v(q)=$&high_level rise=last from=$&t_strobe to=$&t_read
     else
-      meas tran t_settled when v(q)=$&low_level fall=last from=$&t_strobe to=$&t_read
+      let q_peak = 10
+      meas tran q_peak max v(q) from=$&t_strobe to=$&t_read
+      if q_peak lt low_level
+        meas tran t_settled when v(xdut.reset_b)=$&low_level fall=last from=$&t_strobe to=$&t_read
+      end
     end
     if t_settled lt t_strobe
-      echo "error: q did not settle after strobe $&k"
+      echo "error: decision $&k did not settle"
       break
     end
     let decide_s = max(decide_s, t_settled - t_strobe)

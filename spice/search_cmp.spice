@@ -47,15 +47,21 @@ xreset_p    reset_b    latch_ref  vdd        vdd   sky130_fd_pr__pfet_01v8      
 
 * ---------------------------------------------------------------- SR latch
 * Cross-coupled NAND pair. Both latch nodes are low while strobe is low,
-* so set_b and reset_b are high and q holds the last decision.
+* so set_b and reset_b are high, and strobe, the third input of q_b's
+* gate, holds q_b high and q low. The latch has one state at DC, and q
+* keeps a decision only while strobe is high. Strobe drives the foot of
+* q_b's stack, so reset_b meets the same stack position as set_b and the
+* two latch nodes keep equal loads.
 xq_na       q          set_b      q_stack    vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_nb       q_stack    q_b        vss        vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_pa       q          set_b      vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_pb       q          q_b        vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_b_na     q_b        reset_b    q_b_stack  vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
-xq_b_nb     q_b_stack  q          vss        vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xq_b_nb     q_b_stack  q          q_b_foot   vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xq_b_nc     q_b_foot   strobe     vss        vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_b_pa     q_b        reset_b    vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_b_pb     q_b        q          vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xq_b_pc     q_b        strobe     vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 
 * ---------------------------------------------------------------- wire estimates
 cw_strobe_b   strobe_b   vss  10f
@@ -65,13 +71,5 @@ cw_drain_ref  drain_ref  vss  3f
 cw_latch_out  latch_out  vss  3f
 cw_latch_ref  latch_ref  vss  3f
 cw_q          q          vss  10f
-
-* ---------------------------------------------------------------- initial state
-* The operating point of the whole circuit leaves the SR latch at its
-* midpoint, drawing about 7 uA here and in the gate after q. The .ic holds
-* q low while each transient finds its start. A .nodeset does not serve,
-* because ngspice drops it when it falls back to gmin stepping. A plain
-* .op still shows the midpoint, so take idle current from a transient.
-.ic v(q)=0
 
 .ends search_cmp
