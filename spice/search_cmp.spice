@@ -63,13 +63,5 @@ xq_b_pa     q_b        reset_b    vdd        vdd   sky130_fd_pr__pfet_01v8      
 xq_b_pb     q_b        q          vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_b_pc     q_b        strobe     vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 
-* ---------------------------------------------------------------- wire estimates
-cw_strobe_b   strobe_b   vss  10f
-cw_tail       tail       vss  5f
-cw_drain_out  drain_out  vss  3f
-cw_drain_ref  drain_ref  vss  3f
-cw_latch_out  latch_out  vss  3f
-cw_latch_ref  latch_ref  vss  3f
-cw_q          q          vss  10f
 
 .ends search_cmp
