@@ -117,11 +117,12 @@ MIRROR = {"out": "ref", "drain_out": "drain_ref", "latch_out": "latch_ref", "set
 # ---------------------------------------------------------------- channels
 # Tracks of each channel from the bottom; channel k lies below row k. An
 # entry "a|b" is one track split at the axis, a on the left and b on the
-# right. Both halves of a net that crosses the axis (latch nodes, drain
-# nodes, inputs) lie on neighbouring tracks, and static tracks of one net
-# close the group on both sides, so each half has the same neighbours.
-# strobe_b, which falls as the strobe starts, is kept from the latch
-# nodes by a vss track. A stub runs to the nearest track of its net.
+# right. The two halves of a net that crosses the axis lie on
+# neighbouring tracks. Around the latch and drain nodes, tracks of one
+# static net close the group on both sides, so that each half has the
+# same neighbours. strobe_b, which falls as the strobe starts, is kept
+# from the latch nodes by a vss track. A stub runs to the nearest track
+# of its net.
 CHANNELS = {
     0: ["q_b", "q", "strobe_b", "vdd"],
     1: ["strobe", "q", "reset_b", "set_b", "q_b"],

@@ -47,11 +47,11 @@ xreset_p    reset_b    latch_ref  vdd        vdd   sky130_fd_pr__pfet_01v8      
 
 * ---------------------------------------------------------------- SR latch
 * Cross-coupled NAND pair. Both latch nodes are low while strobe is low,
-* so set_b and reset_b are high, and strobe, the third input of q_b's
-* gate, holds q_b high and q low. The latch has one state at DC, and q
-* keeps a decision only while strobe is high. Strobe drives the foot of
-* q_b's stack, so reset_b meets the same stack position as set_b and the
-* two latch nodes keep equal loads.
+* so set_b and reset_b are high, and strobe, a third input of the gate
+* that drives q_b, holds q_b high and q low. The latch has one state at
+* DC, and q keeps a decision only while strobe is high. Strobe drives the
+* foot of q_b's stack, so that reset_b meets the same stack position as
+* set_b and the two latch nodes keep equal loads.
 xq_na       q          set_b      q_stack    vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_nb       q_stack    q_b        vss        vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_pa       q          set_b      vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
@@ -62,6 +62,5 @@ xq_b_nc     q_b_foot   strobe     vss        vss   sky130_fd_pr__nfet_01v8      
 xq_b_pa     q_b        reset_b    vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_b_pb     q_b        q          vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
 xq_b_pc     q_b        strobe     vdd        vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
-
 
 .ends search_cmp
