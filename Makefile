@@ -82,6 +82,7 @@ gds: install
 	$(PYTHON) layout/cancel_steer.py
 	$(PYTHON) layout/half_unit.py
 	$(PYTHON) layout/test_mux.py
+	$(PYTHON) layout/search_cmp.py
 
 # calla_ctrl for ngspice's d_cosim: as built for the testmode and startup
 # benches, and with the beat-mode spacing cut to 2 cycles for the search
