@@ -66,6 +66,9 @@ xrx_q    q  vss vss vdd vdd  q_rx  sky130_fd_sc_hd__buf_1
 cw_q_rx  q_rx  vss  20f
 
 .control
+* A failed operating point stops the run. ngspice would otherwise fall
+* back to a transient and take its end state, which need not be DC.
+optran 1 1 1 0 10u 0
 save out ref out_src ref_src strobe q v(xdut.reset_b) vcmp#branch
 let half_vdd = vdd_level/2
 let high_level = 0.9*vdd_level

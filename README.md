@@ -150,7 +150,31 @@ bias_mirror is drawn by `layout/bias_mirror.py` (gdstk) in four rows of single f
 
 `signoff run signoff/bias_mirror.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 8 devices and 5 ports, 92.8 fF of extracted wiring, and one 8/2 PMOS finger on pbias carrying 0.996 to 1.001 times IBIAS over the corners on the extracted mirror (benches/pbias.sp). No layout fault is planted in this configuration.
 
-### 1.5 Bench conditions
+### 1.5 Steering layout
+
+cancel_steer is drawn by `layout/cancel_steer.py` (gdstk) from the kit's device cells. The eight low-Vt cascodes stand in one row on the edge that meets the array's drains, all facing one way, with their gates on one VG bar. Below them the eight IN-side switches are four two-finger devices, so each IN drain strip is shared by two switches, and IN carries 1.16 um2 of drawn junction (four strips of 0.29 um by 1 um) where the schematic had 2.32 um2. The DUMP-side switches and the NAND drivers sit in a tap ring of their own south of the IN row, and only the IN-side gate lines cross the channel between them. Each cascode drain runs straight down on metal3 through its two switches. The block is 32.4 um by 44.9 um (1,455 um2).
+
+![cancel_steer layout](doc/plots/cancel_steer.png)
+
+`signoff run signoff/cancel_steer.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 64 devices and 17 ports, 160.1 fF of extracted wiring (3.15 fF on IN, against the 25 fF estimate it replaces, and 22.8 fF on VG), and at most 0.36 pA of leakage into IN with every unit on DUMP (ff_hot, benches/steer_leak.sp with the array and half unit as schematics). Its planted fault, a metal3 strap from a shared IN strip to the DUMP track, is caught by LVS.
+
+### 1.6 Half unit layout
+
+half_unit is drawn by `layout/half_unit.py` as the array's unit transistor (W 20 um, L 8 um) above one res_high_po_0p69 row of nineteen segments in the array's orientation: the seventeen of its degeneration in series and a dummy tied to vss at each end. The block is 23.3 um by 133.3 um (3,106 um2).
+
+![half_unit layout](doc/plots/half_unit.png)
+
+`signoff run signoff/half_unit.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 18 devices and 3 ports, 27.5 fF of extracted wiring, and the half unit carrying 0.496 to 0.508 of a unit on the same gate line over the corners (benches/half.sp, row half_ratio). Its planted fault, which joins only eleven segments, gives 0.748 at tt and is caught by that row.
+
+### 1.7 Test mux layout
+
+test_mux is drawn by `layout/test_mux.py` in two rows, the NMOS devices and the isolation resistor below and the PMOS devices above, each device in its own guard ring, with the drivers at the far end from IN. S2 has two fingers with IN on the strip they share, S3 stands beside S2 so that the middle node is one short metal3 track, and the pad switch sits beside its 6.5 kOhm resistor. The block is 30.2 um by 35.8 um (1,083 um2).
+
+![test_mux layout](doc/plots/test_mux.png)
+
+`signoff run signoff/test_mux.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 17 devices and 10 ports, 89.1 fF of extracted wiring (2.55 fF on IN, 11.7 fF on the middle node), and at most 0.40 pA of leakage into IN in normal mode at every corner (benches/leak.sp, row test_mux_leakage). Its two planted faults, IN joined to the middle node and one S2 finger's gate left open, are caught by LVS.
+
+### 1.9 Bench conditions
 
 The benches hold the IP to the conditions in the following table.
 
@@ -160,14 +184,14 @@ The benches hold the IP to the conditions in the following table.
 | OUT load | 2 pF sampling stage |
 | tester on TPAD | 100 pF in parallel with 10 MOhm to ground, assumed |
 | VCM | 0.80 V from the host reference through 50 Ohm |
-| ISINK | 7 uA host current into the reference leg, with compliance down to VDD - 0.5 V, at most 0.7 pA/rtHz from 1 Hz to 20 kHz and at least 1 GOhm of output resistance to VDD; the bench source holds its current down to 0.1 V, so row vref_headroom holds VDD - VG at 0.5 V or more, and has 1 GOhm to VDD |
+| ISINK | 7 uA from the datasheet's application circuit (section 2.1), a degenerated pfet_01v8 source with a regulated cascode of kit devices, on a supply branch of its own that carries the same supply; 6.95 uA, 1.69 to 1.75 GOhm, 95 to 119 pA rms from 1 Hz to 20 kHz with flicker and 0.29 V of compliance on its own bench (benches/host_isink.sp) |
 | IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance and 100 MOhm to VDD in the bench |
 | SEL, HALF, STROBE, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode_sequence, startup and search benches; VDD-referred logic levels through 1 kOhm in the others, with STROBE low and HALF low except in the search-threshold bench |
 | CMP | read by a kit buffer (sky130_fd_sc_hd__buf_1) in every bench, and by calla_ctrl behind it where calla_ctrl runs |
 | CLK, RST_N, CODE, TEST_REQ, SEARCH, BEAT | host levels with 5 ns edges through 1 kOhm and 0.2 pF into kit input buffers; CLK at 1 MHz (2 MHz in `make clk_range`), stopped after 200 cycles in the start-up bench once the code has reached SEL |
 | search spacing | calla_ctrl is compiled with SPACING = 2 cycles in place of 2^15 for the search bench, with an 8.4 kHz pulse in beat mode |
 
-The noise bench adds the host's 0.7 pA/rtHz to ISINK through a noiseless source and reports the IP's own figure without it (row noise) and with it (row noise_host).
+The noise bench reports the IP's own figure without the ISINK source's noise (row noise) and with it (row noise_host), and the supply-rejection bench prints the source's share of the ripple beside the IP's own.
 
 ## 2 Tools
 
