@@ -16,7 +16,7 @@ SIM     := signoff sim $(CONFIG)
 COSIM   := build/cosim/calla_ctrl.vvp
 COSIM_SEARCH := build/cosim/calla_ctrl_spacing2.vvp
 
-.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid clk_range tia mim_overlap
+.PHONY: all install typ corners noise mc testmode array model test tables plots clean centroid crossings loopcheck gds logic flow cosim characteristics linearity search psrr feedback feedback_centroid clk_range tia input host_isink mim_overlap
 
 all: typ
 
@@ -114,6 +114,21 @@ tia: gds
 	$(PYTHON) tools/plot_layout.py build/gds/tia_opamp.gds doc/plots/tia_opamp.png
 	$(PYTHON) tools/plot_layout.py build/gds/bias_mirror.gds doc/plots/bias_mirror.png
 
+input: gds
+	signoff run signoff/cancel_steer.toml
+	signoff run signoff/half_unit.toml
+	signoff run signoff/test_mux.toml
+	signoff run signoff/search_cmp.toml
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_layout.py build/gds/cancel_steer.gds doc/plots/cancel_steer.png
+	$(PYTHON) tools/plot_layout.py build/gds/half_unit.gds doc/plots/half_unit.png
+	$(PYTHON) tools/plot_layout.py build/gds/test_mux.gds doc/plots/test_mux.png
+	$(PYTHON) tools/plot_layout.py build/gds/search_cmp.gds doc/plots/search_cmp.png
+
+# the ISINK application circuit alone at every corner
+host_isink: install
+	$(SIM) host_isink --corner $(CORNERS) --out build/review/host_isink
+
 # the model bench at one corner, with its parameters and figures kept in build/model
 model: install gds
 	$(SIM) model --corner $(CORNER) --out build/model/sim
@@ -169,6 +184,10 @@ plots: install gds cosim
 	$(PYTHON) tools/plot_layout.py build/gds/tia_feedback.gds doc/plots/tia_feedback.png
 	$(PYTHON) tools/plot_layout.py build/gds/tia_opamp.gds doc/plots/tia_opamp.png
 	$(PYTHON) tools/plot_layout.py build/gds/bias_mirror.gds doc/plots/bias_mirror.png
+	$(PYTHON) tools/plot_layout.py build/gds/cancel_steer.gds doc/plots/cancel_steer.png
+	$(PYTHON) tools/plot_layout.py build/gds/half_unit.gds doc/plots/half_unit.png
+	$(PYTHON) tools/plot_layout.py build/gds/test_mux.gds doc/plots/test_mux.png
+	$(PYTHON) tools/plot_layout.py build/gds/search_cmp.gds doc/plots/search_cmp.png
 	$(MAKE) model CORNER=ss_cold
 
 clean:
@@ -193,7 +212,8 @@ crossings: install gds cosim
 	-signoff sim -j 4 review/crossings_opamp.toml opamp --corner $(CROSSINGS) --out build/crossings/opamp
 	-signoff sim -j 4 review/crossings_bias.toml pbias --corner $(CROSSINGS) --out build/crossings/pbias
 	-signoff sim -j 4 review/crossings_half.toml half --corner $(CROSSINGS) --out build/crossings/half
-	-$(CROSS) search_cmp --corner $(CROSSINGS) --samples 0 --out build/crossings/search_cmp
+	-signoff sim -j 4 review/crossings_cmp.toml search_cmp --corner $(CROSSINGS) --samples 0 --out build/crossings/search_cmp
+	-signoff sim -j 4 review/crossings_steer.toml steer_leak --corner $(CROSSINGS) --out build/crossings/steer_leak
 	-$(CROSS) psrr     --corner $(CROSSINGS) --at cancel=0,7 --out build/crossings/psrr
 	-$(CROSS) noise    --corner $(CROSSINGS) --at cancel=7 --out build/crossings/noise
 	-$(CROSS) thd      --corner $(CROSSINGS) --at cancel=5 --at residual=-0.7,-0.5,0,0.5,0.7 --out build/crossings/thd

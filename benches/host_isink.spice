@@ -14,9 +14,10 @@
 .param cascode_drop = 0.95
 
 * ---------------------------------------------------------------- source
-* 0.2 V of degeneration at 7 uA. gm*R near 2 divides the device's own
-* noise by about 9, so the resistor's 4kT/R sets most of the output noise.
-xrdeg    vdd      source   vss  sky130_fd_pr__res_high_po  w=0.69  l=60
+* 0.2 V of degeneration at 7 uA. The wide resistor keeps its mismatch
+* against the replica's near 0.2 % of the current. The source device runs
+* in weak inversion, so it saturates with about 0.1 V across it.
+xrdeg    vdd      source   vss  sky130_fd_pr__res_high_po  w=2.85  l=248
 xsource  x        g1       source   vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
 
 * ---------------------------------------------------------------- regulated cascode
@@ -32,14 +33,19 @@ rpole    boost    g2       {rboost}  noisy=0
 cpole    g2       vdd      {1/(2*3.14159265*boost_pole*rboost)}
 
 * ---------------------------------------------------------------- host bias
-* A replica leg sets the source's gate. The host filters it through a
-* noiseless 1 TOhm into 1 nF. A power-up buffer drives the filter to the
-* replica during the first 50 us of a transient, from the supply so that
-* the replica is not loaded, and is off at every operating point and
-* small-signal analysis.
-iref     replica  vss      {iref}
-xrrep    vdd      rep_src  vss  sky130_fd_pr__res_high_po  w=0.69  l=60
-xrep     replica  replica  rep_src  vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
+* A replica leg sets the source's gate. A servo, behavioural, drives the
+* replica's gate so that its drain carries the reference current at the
+* source's own drain level, so both devices see the same VSD. The host
+* filters the replica's gate through a noiseless 1 TOhm into 1 nF. A
+* power-up buffer drives the filter to the replica during the first 50 us
+* of a transient, from the supply so that the replica is not loaded, and
+* is off at every operating point and small-signal analysis.
+iref     repd     vss      {iref}
+xrrep    vdd      rep_src  vss  sky130_fd_pr__res_high_po  w=2.85  l=248
+xrep     repd     replica  rep_src  vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
+bservo   servo    0        v = max(min(v(vdd) - 1.3 + 1000*(v(repd) - v(xset)), v(vdd)), v(vss))
+rservo   servo    replica  1meg  noisy=0
+cservo   replica  vdd      10p
 rfilter  replica  g1       1e12  noisy=0
 cfilter  g1       vdd      1n
 bstart   vdd      g1       i = (time > 0 && time < 50u) ? 1m*v(replica, g1) : 0

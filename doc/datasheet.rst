@@ -44,7 +44,8 @@ The IP contains the following blocks.
    * - cancel_steer
      - steers each unit's drain to IN or to DUMP (VDD), grouped 1/2/4 by
        SEL[2:0] and the half unit by HALF, through a low-Vt cascode on the
-       gate line, make-before-break between the two switches of a unit
+       gate line, make-before-break between the two switches of a unit,
+       drawn with the IN-side switches sharing their IN strips in pairs
    * - tia_opamp
      - two-stage Miller op-amp with a low-Vt PMOS input pair, drawn with
        the pair interdigitated common-centroid in its own n-well
@@ -57,13 +58,16 @@ The IP contains the following blocks.
        drawn with the reference between the two fingers of its copy
    * - test_mux
      - T-switch (S1, S2, shunt S3) that passes the current of Rinj from
-       VTEST into IN, and the TOUT gate to TPAD
+       VTEST into IN, and the TOUT gate to TPAD, drawn with IN on S2's
+       shared strip and S3 beside the middle node
    * - half_unit
      - half a unit, the unit's nfet above 17 Rss segments on the shared
-       gate line, switched in during a search
+       gate line, switched in during a search, drawn with a dummy segment
+       at each end
    * - search_cmp
      - strobed latch comparator of OUT against VCM, low-Vt PMOS input pair,
-       no static current
+       no static current, q low while STROBE is low, drawn with the pair
+       common-centroid in its own n-well and the latch mirrored
    * - calla_ctrl
      - code register, cancellation search and test-mode sequencer,
        sky130_fd_sc_hd standard cells
@@ -213,8 +217,8 @@ and a bias filtered below 1 Hz carries no in-band noise.
 
    VDD --[Rdeg]--+-- xsource (gate g1) --x-- xcascode (gate g2) --> ISINK pin
                  |                       |            ^
-        replica leg, 1 TOhm/1 nF     boost amplifier: g2 = VDD - 0.95 V
-        filter to g1                 - 30 (x - (VDD - 0.34 V)), pole 1 MHz
+   replica leg with servo,           boost amplifier: g2 = VDD - 0.95 V
+   1 TOhm/1 nF filter to g1          - 30 (x - (VDD - 0.34 V)), pole 1 MHz
 
 The following table gives its devices.
 
@@ -226,9 +230,9 @@ The following table gives its devices.
      - Kind and size
      - Role
    * - Rdeg
-     - res_high_po, w 0.69 um, l 60 um (about 28.6 kOhm)
-     - 0.20 V of degeneration at 7 uA. Its 4kT/R sets most of the
-       output noise.
+     - res_high_po, w 2.85 um, l 248 um (about 28.6 kOhm)
+     - 0.20 V of degeneration at 7 uA. The width keeps its mismatch
+       against the replica's Rdeg near 0.2 % of the current.
    * - xsource
      - pfet_01v8, W 200 um, L 2 um
      - source device in weak inversion, with 0.11 V to 0.17 V across it
@@ -244,10 +248,13 @@ The following table gives its devices.
      - holds x at VDD - 0.34 V, which multiplies the cascode's output
        resistance by about 30.
    * - replica leg and filter
-     - Rdeg and xsource again, diode-connected, fed by an ideal 7 uA to
-       VSS, through a noiseless 1 TOhm into 1 nF to VDD
-     - sets g1 so that the output is 7 uA at every corner. A power-up
-       buffer charges the filter in the first 50 us of a transient.
+     - Rdeg and xsource again, fed by an ideal 7 uA to VSS, with a
+       behavioural servo on the replica's gate, through a noiseless
+       1 TOhm into 1 nF to VDD
+     - sets g1 so that the output is 7 uA at every corner. The servo holds
+       the replica's drain at VDD - 0.34 V, so the replica and xsource
+       see the same VSD. A power-up buffer charges the filter in the
+       first 50 us of a transient.
 
 The source's own bench (benches/host_isink.sp, ``signoff sim
 signoff/calla_sink.toml host_isink --corner tt,ss_cold,ff_hot``) holds
@@ -266,31 +273,30 @@ stays within 1 % of its value with 0.9 V across it.
      - Ripple into the pin (pA/mV)
      - Compliance (V)
    * - tt
-     - 6.954
-     - 1.75
-     - 106.4
-     - 17.1, 0.66
+     - 6.994
+     - 1.78
+     - 107.3
+     - 17.3, 0.67
      - 0.57
-     - 0.285
+     - 0.280
    * - ss_cold
-     - 6.952
-     - 1.69
-     - 94.8
+     - 6.997
+     - 1.63
+     - 94.9
      - 14.5, 0.60
-     - 0.59
-     - 0.290
+     - 0.63
+     - 0.295
    * - ff_hot
-     - 6.956
-     - 1.74
-     - 118.6
-     - 19.9, 0.73
-     - 0.57
-     - 0.275
+     - 7.001
+     - 1.80
+     - 120.2
+     - 20.3, 0.73
+     - 0.56
+     - 0.270
 
-The current is 0.65 % under 7 uA at every corner, because the replica's
-source device has its whole VSG across it and the output's about 0.12 V.
-The whole circuit's rest points carry that (about -17 mV at CANCEL=7),
-and a host that trims its reference removes it.
+The current's mismatch against the replica is 0.18 % of 7 uA (one sigma
+of 30 samples at tt, ``--samples 30``), which the benches with mismatch
+carry into every unit. The source's noise goes into row noise_host only.
 
 3 Controller
 ------------
@@ -545,9 +551,14 @@ its VSG at ss_cold with VCM at 0.80 V (design review S5). A PMOS tail
 switch (w 0.42 um, l 4 um) powers the pair only while STROBE is high, and
 its slow rise keeps the kickback on OUT from depending on the previous
 decision. The latch's decision sets a NAND SR latch, which holds CMP
-until the next strobe. CMP reaches calla_ctrl through a kit buffer. The
-comparator bench (benches/search_cmp.sp, the block alone at each corner)
-gives the figures in the following table.
+while STROBE stays high, and calla_ctrl takes CMP on the clock edge that
+ends the strobe. STROBE is also a third input of the SR latch's second
+gate, so CMP is low while STROBE is low and the latch has one state at DC
+(design review V1). CMP reaches calla_ctrl through a kit buffer. The
+comparator's own configuration (``signoff run signoff/search_cmp.toml``,
+benches/search_cmp.sp on the extracted block alone) gives the figures in
+the following table. A low decision leaves CMP low, so its time is read
+where the latch's ref-side buffer output falls.
 
 .. list-table::
    :header-rows: 1
@@ -558,26 +569,26 @@ gives the figures in the following table.
      - Decision at 1 mV (ns)
      - Idle current (nA)
    * - tt
-     - -0.95
-     - 2.04
-     - 57.4
-     - 0.025
+     - -1.05
+     - 1.88
+     - 72.7
+     - 0.037
    * - ss_cold
-     - -0.55
-     - 2.00
-     - 81.0
-     - 0.022
+     - -0.65
+     - 1.81
+     - 104.8
+     - 0.031
    * - ff_hot
-     - -1.35
-     - 2.11
-     - 47.0
-     - 0.036
+     - -1.55
+     - 2.02
+     - 58.8
+     - 0.048
 
 4.4 Figures
 ~~~~~~~~~~~
 
 The search figures of ``signoff run`` come from benches/search.sp, the
-whole circuit with the four drawn blocks extracted and calla_ctrl in
+whole circuit with the eight drawn blocks extracted and calla_ctrl in
 Icarus. A fast search takes 99 cycles at every corner. It
 finds the code nearest the light at every corner wherever the light lies
 at least 0.25 unit from a threshold, at 1.3, 3.7, 5.7 and 6.3 uA, 0.2
@@ -1203,7 +1214,149 @@ wiring. pbias carries 23.6 fF and ncas 21.7 fF, against the 50 fF and
 20 fF that the schematic estimated before the block was drawn. Its row
 is given in section 5. No layout fault is planted in this configuration.
 
-cancel_steer, half_unit, test_mux and search_cmp are not drawn, and
+cancel_steer is drawn by layout/cancel_steer.py (gdstk) from the kit's
+device cells. The eight low-Vt cascodes (20/1) stand in one row on the
+edge that meets the array's drains, all facing one way, with their gates
+on one VG bar and d0 to d7 leaving that edge on metal2. Below them the
+eight IN-side switches (1/1) are four two-finger devices, so that each IN
+drain strip serves two switches. The DUMP-side switches and the NAND
+drivers lie in a tap ring of their own south of the IN row, the PMOS in
+an n-well ring of their own, and only the IN-side gate lines cross the
+channel between the rings. Each cascode drain runs straight down on
+metal3 through its two switches. The block is 32.4 um by 44.9 um
+(1,455 um2). The following table gives what IN carries in this block on
+the extraction of ``signoff run signoff/cancel_steer.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity on IN
+     - Drawn
+     - Schematic before the drawing
+   * - Junction area
+     - 1.16 um2 (four strips of 0.29 um by 1 um)
+     - 2.32 um2
+   * - Junction perimeter
+     - 10.32 um
+     - 20.64 um
+   * - Wiring capacitance
+     - 3.15 fF (1.32 fF to vss, 0.95 fF to the switch nodes, 0.80 fF to the
+       IN-side gate lines)
+     - 25 fF estimated
+
+VG carries 22.8 fF of wiring in the block, and the whole block 160.1 fF.
+tests/test_steer_placement.py reads the placement table from the script
+and refuses a table that moves a device out of its row or its unit's
+column, or steers a unit from the wrong select pin.
+
+.. image:: plots/cancel_steer.png
+
+``signoff run signoff/cancel_steer.toml`` ends SIGNOFF PASS with no DRC
+error, an LVS match of 64 devices and 17 ports, and its row steer_leakage
+(benches/steer_leak.sp, every unit on DUMP, IN held at VCM, at most
+100 pA) between 0.006 pA and 0.36 pA over the corners. The figure is the
+drawn junctions' leakage. The bench sets ngspice's gmin to 1e-15 S,
+because the default 1e-12 S across each junction adds about 0.8 pA per
+switch at VCM. Its planted fault (tests/faults/steer_in_on_dump.patch),
+a metal3 strap from a shared IN strip to the DUMP track, is caught by
+LVS.
+
+half_unit is drawn by layout/half_unit.py as the array's unit
+transistor (20/8) above one res_high_po_0p69 row of nineteen segments
+(w 0.69 um, l 104.9 um) in the array's orientation, the seventeen of its
+degeneration joined in series from the source and a dummy tied to vss at
+each end. The block is 23.3 um by 133.3 um (3,106 um2).
+
+.. image:: plots/half_unit.png
+
+``signoff run signoff/half_unit.toml`` ends SIGNOFF PASS with no DRC
+error, an LVS match of 18 devices and 3 ports, 27.5 fF of extracted
+wiring, and its row half_ratio (benches/half.sp, 0.47 to 0.53) at 0.496
+to 0.508 over the corners: the half unit's current against the mean of
+the seven units on one gate line fed with 7 uA, each through its cascode
+to IN at 0.80 V with the array and the steering as schematics. The
+planted fault tests/faults/half_unit_short.patch, eleven segments in
+series in the drawing, gives 0.748 at tt and fails that row, and in the
+front end it fails row search_threshold.
+
+test_mux is drawn by layout/test_mux.py in two rows, the NMOS devices and
+the isolation resistor below and the PMOS devices above, each device in
+its own guard ring and each column's pair joined by short metal2 links.
+From the left lie the three drivers, the pad switch, its 6.5 kOhm
+resistor, then S1, S2 and S3. S2 has two fingers of 2.5 um per polarity
+with IN on the strip they share, so IN carries 0.825 um2 of junction on
+the NMOS and 0.725 um2 on the PMOS against 1.45 um2 each before. S3
+stands beside S2, so the middle node is one short metal3 track. The
+schematic now gives S2 as two instances per polarity with the drawn
+junctions, because the kit's models choose their parameters by instance
+width, so two 2.5 um fingers do not simulate as one 5 um device. S2's
+on-resistance at ss_cold rose from 0.74 kOhm to 0.87 kOhm with it, and S1
+and S2 together give 1.30 kOhm. The block is 30.2 um by 35.8 um
+(1,083 um2), with 2.55 fF of wiring on IN and 11.7 fF on the middle node.
+
+.. image:: plots/test_mux.png
+
+``signoff run signoff/test_mux.toml`` ends SIGNOFF PASS with no DRC
+error, an LVS match of 17 devices and 10 ports, 89.1 fF of extracted
+wiring, and its row test_mux_leakage (benches/leak.sp, at most 100 pA,
+every corner) between 0.22 pA and 0.40 pA. Its planted faults, IN joined
+to the middle node by a via2 (tests/faults/mux_in_to_middle.patch) and
+one S2 finger's gate left open (tests/faults/mux_s2_strap_missing.patch),
+are caught by LVS.
+
+search_cmp is drawn by layout/search_cmp.py in five rows of single
+fingers, each in its own guard ring. From the bottom lie the SR latch
+and the strobe inverter, their NMOS, the comparator's NMOS (regenerating
+pair, reset devices and latch buffers), its PMOS with the tail switch on
+the pair's axis, and the input pair in its own n-well on tail. Each pair
+device has four 6/2 fingers in the order given below, so both centre on
+column 4.5, and a dummy stands at each end with every terminal on tail.
+Every device of the latch on the ref side mirrors its partner on the out
+side about the pair's axis, so both latch nodes carry the same load. The
+block is 40.2 um by 54.2 um (2,180 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+   * - Finger
+     - dummy
+     - xin_out
+     - xin_ref
+     - xin_ref
+     - xin_out
+     - xin_ref
+     - xin_out
+     - xin_out
+     - xin_ref
+     - dummy
+
+tests/test_cmp_placement.py requires the two centroids to coincide
+within 0.1 finger pitch.
+
+.. image:: plots/search_cmp.png
+
+``signoff run signoff/search_cmp.toml`` ends SIGNOFF PASS with no DRC
+error, an LVS match of 27 devices and 6 ports and 183.8 fF of extracted
+wiring. It holds the comparator rows, which moved there from the front
+end's configuration so that the bench's 90 mismatch runs are made once,
+on the drawn pair: an offset sigma of 1.81 mV to 2.02 mV over 30 samples
+at each corner (row cmp_offset, at most 3 mV), offsets of -1.55 mV to
+-0.65 mV without mismatch, decisions in 59 ns to 105 ns at 1 mV, no wrong
+decision at the extremes, and 0.048 nA idle. Its planted fault
+(tests/faults/cmp_pair_gate_cross.patch), one finger's gate on the other
+input, is caught by LVS.
+
 calla_ctrl's routed layout is the flow's own.
 
 10 Verification

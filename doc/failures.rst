@@ -61,7 +61,18 @@ ISINK source out of saturation
    cascode gave 0.35 GOhm (benches/host_isink.sp at tt), a third of the
    1 GOhm asked of the host. A 200/2 device runs in weak inversion and
    saturates with about 0.1 V, and with its drain held 0.34 V below VDD
-   the source gives 1.69 to 1.75 GOhm.
+   the source gives 1.63 to 1.80 GOhm.
+
+ISINK source error in the search thresholds
+   With that source, row search_threshold_mismatch failed in 13 of its
+   90 runs, worst -0.142 unit at ss_cold (trial 7, sample 4), against
+   -0.044 unit with an ideal ISINK. The source ran 0.65 % under 7 uA,
+   because its diode-connected replica had its whole VSG across it, and
+   the mismatch between the two 28.6 kOhm resistors (w 0.69 um) added
+   0.38 % of sigma. Every unit carries that error, so at 6.5 units it moved
+   the threshold by up to 0.1 unit. A servo now holds the replica's drain
+   at the source's own drain level, and both resistors are 2.85 um wide,
+   which gives 6.994 to 7.001 uA and 0.18 % of sigma.
 
 Feedback resistor body on a global node
    tia_feedback had no vss pin, so its res_high_po bodies were tied to node 0

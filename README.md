@@ -174,6 +174,14 @@ test_mux is drawn by `layout/test_mux.py` in two rows, the NMOS devices and the 
 
 `signoff run signoff/test_mux.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 17 devices and 10 ports, 89.1 fF of extracted wiring (2.55 fF on IN, 11.7 fF on the middle node), and at most 0.40 pA of leakage into IN in normal mode at every corner (benches/leak.sp, row test_mux_leakage). Its two planted faults, IN joined to the middle node and one S2 finger's gate left open, are caught by LVS.
 
+### 1.8 Comparator layout
+
+search_cmp is drawn by `layout/search_cmp.py` in five rows of single fingers, each in its own guard ring. The input pair's eight fingers lie in one row in its own n-well on tail, in the order A B B A B A A B (A for xin_out, B for xin_ref), so both devices centre on the same column, with a dummy at each end. The latch, its reset devices and buffers lie in the rows below, the ref side mirroring the out side finger for finger about the pair's axis, and the tail switch stands on that axis. The block is 40.2 um by 54.2 um (2,180 um2).
+
+![search_cmp layout](doc/plots/search_cmp.png)
+
+`signoff run signoff/search_cmp.toml` signs it off alone with SIGNOFF PASS: no DRC error, an LVS match of 27 devices and 6 ports, 183.8 fF of extracted wiring, and the comparator rows on the extracted block: an offset sigma of 1.81 mV to 2.02 mV over 30 samples at each corner, offsets of -1.55 mV to -0.65 mV without mismatch, decisions in 59 ns to 105 ns at 1 mV, no wrong decision at the extremes and 0.048 nA idle. Its planted fault, one finger's gate on the other input, is caught by LVS. Those rows moved from the front end's configuration, so the bench's 90 mismatch runs are made once, on the drawn pair.
+
 ### 1.9 Bench conditions
 
 The benches hold the IP to the conditions in the following table.
@@ -184,7 +192,7 @@ The benches hold the IP to the conditions in the following table.
 | OUT load | 2 pF sampling stage |
 | tester on TPAD | 100 pF in parallel with 10 MOhm to ground, assumed |
 | VCM | 0.80 V from the host reference through 50 Ohm |
-| ISINK | 7 uA from the datasheet's application circuit (section 2.1), a degenerated pfet_01v8 source with a regulated cascode of kit devices, on a supply branch of its own that carries the same supply; 6.95 uA, 1.69 to 1.75 GOhm, 95 to 119 pA rms from 1 Hz to 20 kHz with flicker and 0.29 V of compliance on its own bench (benches/host_isink.sp) |
+| ISINK | 7 uA from the datasheet's application circuit (section 2.1), a degenerated pfet_01v8 source with a regulated cascode of kit devices, on a supply branch of its own that carries the same supply; 6.994 to 7.001 uA, 1.63 to 1.80 GOhm, 95 to 120 pA rms from 1 Hz to 20 kHz with flicker and 0.30 V of compliance on its own bench (benches/host_isink.sp) |
 | IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance and 100 MOhm to VDD in the bench |
 | SEL, HALF, STROBE, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode_sequence, startup and search benches; VDD-referred logic levels through 1 kOhm in the others, with STROBE low and HALF low except in the search-threshold bench |
 | CMP | read by a kit buffer (sky130_fd_sc_hd__buf_1) in every bench, and by calla_ctrl behind it where calla_ctrl runs |
