@@ -65,22 +65,22 @@ let ripple_10hz = ripple[0]
 echo "ripple_10hz_pa_per_mv = $&ripple_10hz"
 
 * compliance: least headroom that keeps the current within 1 % of its
-* value with 0.9 V across the source
+* value at the operating point above
 let pin_low = vdd_level - 0.9
 let pin_high = vdd_level - 0.15
 dc vpin $&pin_low $&pin_high 0.005
 let iout = i(vpin)
 let drop = vdd_level - v(pin)
 let compliance_v = -1
-let k = 1
-while k < length(iout)
-  if (compliance_v lt 0) and (iout[k] lt 0.99*iout[0])
-    let compliance_v = drop[k - 1]
+let k = length(iout) - 1
+while k ge 0
+  if (compliance_v lt 0) and (iout[k] ge 0.99e-6*op1.isink_ua)
+    let compliance_v = drop[k]
   end
-  let k = k + 1
+  let k = k - 1
 end
 if compliance_v lt 0
-  echo "error: the current held within 1 % down to 0.15 V, so the sweep found no edge"
+  echo "error: the current never came within 1 % of its operating point on the sweep"
 else
   echo "compliance_v = $&compliance_v"
 end

@@ -33,19 +33,21 @@ rpole    boost    g2       {rboost}  noisy=0
 cpole    g2       vdd      {1/(2*3.14159265*boost_pole*rboost)}
 
 * ---------------------------------------------------------------- host bias
-* A replica leg sets the source's gate. A servo, behavioural, drives the
-* replica's gate so that its drain carries the reference current at the
-* source's own drain level, so both devices see the same VSD. The host
-* filters the replica's gate through a noiseless 1 TOhm into 1 nF. A
-* power-up buffer drives the filter to the replica during the first 50 us
-* of a transient, from the supply so that the replica is not loaded, and
-* is off at every operating point and small-signal analysis.
-iref     repd     vss      {iref}
+* A replica leg sets the source's gate. Its own regulated cascode, a copy
+* of the output's, holds the replica's source device at the output's
+* drain level, so both see the same VSD, and the leg is diode-connected
+* around both devices. The host filters the replica's
+* gate through a noiseless 1 TOhm into 1 nF. A power-up buffer drives the
+* filter to the replica during the first 50 us of a transient, from the
+* supply so that the replica is not loaded, and is off at every operating
+* point and small-signal analysis.
+iref     replica  vss      {iref}
 xrrep    vdd      rep_src  vss  sky130_fd_pr__res_high_po  w=2.85  l=248
-xrep     repd     replica  rep_src  vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
-bservo   servo    0        v = max(min(v(vdd) - 1.3 + 1000*(v(repd) - v(xset)), v(vdd)), v(vss))
-rservo   servo    replica  1meg  noisy=0
-cservo   replica  vdd      10p
+xrep     rep_x    replica  rep_src  vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
+xrepcas  replica  rep_cas  rep_x    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  ad=5.8   as=5.8   pd=40.6  ps=40.6
+brepboost rep_boost 0      v = max(min(v(vdd) - cascode_drop - boost_gain*(v(rep_x) - v(xset)), v(vdd)), v(vss))
+rreppole rep_boost rep_cas {rboost}  noisy=0
+creppole rep_cas  vdd      {1/(2*3.14159265*boost_pole*rboost)}
 rfilter  replica  g1       1e12  noisy=0
 cfilter  g1       vdd      1n
 bstart   vdd      g1       i = (time > 0 && time < 50u) ? 1m*v(replica, g1) : 0

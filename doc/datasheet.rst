@@ -217,7 +217,7 @@ and a bias filtered below 1 Hz carries no in-band noise.
 
    VDD --[Rdeg]--+-- xsource (gate g1) --x-- xcascode (gate g2) --> ISINK pin
                  |                       |            ^
-   replica leg with servo,           boost amplifier: g2 = VDD - 0.95 V
+   replica leg, a diode copy,        boost amplifier: g2 = VDD - 0.95 V
    1 TOhm/1 nF filter to g1          - 30 (x - (VDD - 0.34 V)), pole 1 MHz
 
 The following table gives its devices.
@@ -248,19 +248,19 @@ The following table gives its devices.
      - holds x at VDD - 0.34 V, which multiplies the cascode's output
        resistance by about 30.
    * - replica leg and filter
-     - Rdeg and xsource again, fed by an ideal 7 uA to VSS, with a
-       behavioural servo on the replica's gate, through a noiseless
-       1 TOhm into 1 nF to VDD
-     - sets g1 so that the output is 7 uA at every corner. The servo holds
-       the replica's drain at VDD - 0.34 V, so the replica and xsource
-       see the same VSD. A power-up buffer charges the filter in the
-       first 50 us of a transient.
+     - Rdeg, xsource and the regulated cascode again, diode-connected
+       around both devices and fed by an ideal 7 uA to VSS, through a
+       noiseless 1 TOhm into 1 nF to VDD
+     - sets g1 so that the output is 7 uA at every corner. Its own boost
+       amplifier holds the replica's source device at VDD - 0.34 V, so
+       it sees the same VSD as xsource. A power-up buffer charges the
+       filter in the first 50 us of a transient.
 
 The source's own bench (benches/host_isink.sp, ``signoff sim
 signoff/calla_sink.toml host_isink --corner tt,ss_cold,ff_hot``) holds
 the pin 0.57 V below VDD at every corner and gives the figures below.
 Compliance is the least voltage across the source at which its current
-stays within 1 % of its value with 0.9 V across it.
+stays within 1 % of its value with 0.57 V across it.
 
 .. list-table::
    :header-rows: 1
@@ -278,16 +278,16 @@ stays within 1 % of its value with 0.9 V across it.
      - 107.3
      - 17.3, 0.67
      - 0.57
-     - 0.280
+     - 0.285
    * - ss_cold
-     - 6.997
+     - 7.000
      - 1.63
      - 94.9
      - 14.5, 0.60
      - 0.63
      - 0.295
    * - ff_hot
-     - 7.001
+     - 7.000
      - 1.80
      - 120.2
      - 20.3, 0.73
@@ -1365,14 +1365,18 @@ calla_ctrl's routed layout is the flow's own.
 ``make test`` runs the Python tests and then ``signoff run`` on each
 configuration in signoff/. CI (``.ci/run``) installs the tools and runs it
 on a clean clone. signoff/calla_sink.toml holds five planted faults, each
-a patch to a copy of the project that a named row must catch: a bit-2
-select wired to bit 1 (row thd_rest), every segment of the drawn feedback
-row 10 % short (row main_gain_typ), a half unit of 11 segments (row
-search_threshold), a controller that closes the series gate on the edge
-that opens the shunt (row logic_bench) and the comparator's inputs
-swapped (row search_full_scale). The configurations of cancel_array,
-tia_feedback and tia_opamp each hold a layout fault that LVS must catch.
-That of bias_mirror holds none.
+a patch to a copy of the project that a named row must catch. Four of
+them patch a drawing script, because every bench simulates the drawn
+blocks' extraction: a bit-2 unit's switches drawn on bit 1's gate lines
+(row thd_rest), every segment of the drawn feedback row 10 % short (row
+main_gain_typ), a drawn half unit of 11 segments (row search_threshold)
+and the comparator's inputs swapped in its drawing (row
+search_full_scale). The fifth is a controller that closes the series
+gate on the edge that opens the shunt (row logic_bench). The
+configurations of cancel_array, tia_feedback, tia_opamp, cancel_steer
+and search_cmp each hold a layout fault that LVS must catch, that of
+test_mux two, and that of half_unit the 11-segment drawing, which its
+row half_ratio catches. That of bias_mirror holds none.
 
 Most of the simulation time goes to transients with calla_ctrl in
 Icarus, where every clock edge costs the solver about 30 time steps. The

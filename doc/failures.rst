@@ -70,9 +70,20 @@ ISINK source error in the search thresholds
    because its diode-connected replica had its whole VSG across it, and
    the mismatch between the two 28.6 kOhm resistors (w 0.69 um) added
    0.38 % of sigma. Every unit carries that error, so at 6.5 units it moved
-   the threshold by up to 0.1 unit. A servo now holds the replica's drain
-   at the source's own drain level, and both resistors are 2.85 um wide,
-   which gives 6.994 to 7.001 uA and 0.18 % of sigma.
+   the threshold by up to 0.1 unit. The replica now copies the output's
+   regulated cascode, so its source device sits at the output's drain
+   level, and both resistors are 2.85 um wide, which gives 6.994 to
+   7.000 uA and 0.18 % of sigma (30 samples at tt).
+
+ISINK replica servo rang in every transient
+   A first fix held the replica's drain level with a behavioural servo of
+   gain 1000 through one RC pole. With the drain's own high-impedance pole
+   the loop had two poles and rang, and the THD runs took over 6 minutes
+   each against 7 s before. Sharing the output's cascode gate instead
+   gave the right current at the operating point, but the DC sweep of the
+   source's own bench jumped between solutions under ngspice's hsa mode,
+   which signoff selects (2.9 uA at one point). The replica's own copy of
+   the regulated cascode has neither fault.
 
 Feedback resistor body on a global node
    tia_feedback had no vss pin, so its res_high_po bodies were tied to node 0
