@@ -36,12 +36,14 @@ cpole    g2       vdd      {1/(2*3.14159265*boost_pole*rboost)}
 * A replica leg sets the source's gate. Its own regulated cascode, a copy
 * of the output's, holds the replica's source device at the output's
 * drain level, so both see the same VSD, and the leg is diode-connected
-* around both devices. The host filters the replica's
+* around both devices. Its reference current, like the bench currents,
+* fades below 0.1 V of headroom, so no operating point can drive the
+* replica's gate below ground. The host filters the replica's
 * gate through a noiseless 1 TOhm into 1 nF. A power-up buffer drives the
 * filter to the replica during the first 50 us of a transient, from the
 * supply so that the replica is not loaded, and is off at every operating
 * point and small-signal analysis.
-iref     replica  vss      {iref}
+biref    replica  vss      i = iref*tanh(max(v(replica, vss), 0)/0.05)
 xrrep    vdd      rep_src  vss  sky130_fd_pr__res_high_po  w=2.85  l=248
 xrep     rep_x    replica  rep_src  vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
 xrepcas  replica  rep_cas  rep_x    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  ad=5.8   as=5.8   pd=40.6  ps=40.6

@@ -677,16 +677,15 @@ maximum are taken over the corners tt, ss_cold and ff_hot, over the
 conditions that the row names, and over 30 fixed-seed mismatch samples
 where the row has them. The typical value is the tt value nearest the
 limit, or the median of the tt samples for a row run only with mismatch.
-Every SPICE row simulates the four drawn blocks (cancel_array,
-tia_feedback, tia_opamp and bias_mirror) as extracted from their layouts
-(capacitance only) and every other block as its schematic netlist, with
-junction areas and estimated wire loads. The ratio bench
-holds cancel_array alone, and the leakage bench holds test_mux with
-tia_feedback. In the testmode_sequence, startup and search rows,
-calla_ctrl runs as RTL in Icarus inside ngspice, behind kit buffers. The
-comparator rows (cmp_*) simulate search_cmp alone. The bench currents
-ISINK and IBIAS have 1 GOhm and 100 MOhm to VDD, the least output
-resistance that section 2 allows the host.
+Every SPICE row simulates the eight drawn analog blocks as extracted from
+their layouts (capacitance only). The wires between the blocks keep the
+top cell's estimated loads. The ratio bench holds cancel_array alone, and
+the leakage bench holds test_mux with tia_feedback's schematic. In the
+testmode_sequence, startup and search rows, calla_ctrl runs as RTL in
+Icarus inside ngspice, behind kit buffers. The comparator rows (cmp_*)
+belong to search_cmp's own configuration (section 4.3). ISINK comes from
+the application circuit of section 2.1, and IBIAS has 100 MOhm to VDD,
+the least output resistance that section 2 allows the host.
 
 .. include:: characteristics.rst
 
