@@ -38,11 +38,13 @@ cpole    g2       vdd      {1/(2*3.14159265*boost_pole*rboost)}
 * drain level, so both see the same VSD, and the leg is diode-connected
 * around both devices. Its reference current, like the bench currents,
 * fades below 0.1 V of headroom, so no operating point can drive the
-* replica's gate below ground. The host filters the replica's
-* gate through a noiseless 1 TOhm into 1 nF. A power-up buffer drives the
-* filter to the replica during the first 50 us of a transient, from the
-* supply so that the replica is not loaded, and is off at every operating
-* point and small-signal analysis.
+* replica's gate below ground. The host filters the replica's gate
+* through a noiseless 1 MOhm into 10 uF, a pole at 0.016 Hz, and buffers
+* it onto g1. A 1 TOhm filter would leave g1 held only by the device's
+* gate leakage, and Newton then fails at every point of a DC sweep. A
+* power-up buffer drives the filter to the replica during the first 50 us
+* of a transient, from the supply so that the replica is not loaded, and
+* is off at every operating point and small-signal analysis.
 biref    replica  vss      i = iref*tanh(max(v(replica, vss), 0)/0.05)
 xrrep    vdd      rep_src  vss  sky130_fd_pr__res_high_po  w=2.85  l=248
 xrep     rep_x    replica  rep_src  vdd  sky130_fd_pr__pfet_01v8      w=200 l=2  ad=58    as=58    pd=400.6 ps=400.6
@@ -50,8 +52,9 @@ xrepcas  replica  rep_cas  rep_x    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1 
 brepboost rep_boost 0      v = max(min(v(vdd) - cascode_drop - boost_gain*(v(rep_x) - v(xset)), v(vdd)), v(vss))
 rreppole rep_boost rep_cas {rboost}  noisy=0
 creppole rep_cas  vdd      {1/(2*3.14159265*boost_pole*rboost)}
-rfilter  replica  g1       1e12  noisy=0
-cfilter  g1       vdd      1n
-bstart   vdd      g1       i = (time > 0 && time < 50u) ? 1m*v(replica, g1) : 0
+rfilter  replica  filter   1meg  noisy=0
+cfilter  filter   vdd      10u
+efilter  g1       vdd      filter  vdd  1
+bstart   vdd      filter   i = (time > 0 && time < 50u) ? 10*v(replica, filter) : 0
 
 .ends host_isink

@@ -253,3 +253,32 @@ Vias off the manufacturing grid
    off-grid vertices and via1 of 0.151 um. Every rectangle of the drawing
    script is snapped to the 5 nm grid.
 
+
+Comparator offset from its first routing
+   The first drawing of search_cmp routed its nets without regard to the
+   pair's axis, and the extracted comparator gave -11.55 mV of offset at
+   tt and failed its coarse ramp at ff_hot. The offset moved by about
+   -6 mV per fF from a latch or drain node to strobe_b, +3.6 mV per fF
+   between latch_out and drain_ref, and -2.3 mV per fF from a drain node
+   to vss. The routing is now mirrored about the axis, with crossing nets
+   on neighbouring tracks between supply tracks and strobe_b kept behind a
+   vss track, and the layout adds 0 mV to -0.1 mV to the schematic's
+   offset.
+
+Metal2 notches at the comparator's vias
+   Tracks of 0.3 um with via1 pads of 0.32 um and via2 pads of 0.4 um left
+   notches that failed metal2 spacing. The tracks are drawn 0.4 um wide.
+
+Alternating gate contacts in the test mux
+   For two fingers with a gate shorter than 0.26 um, the kit's MOS
+   generator puts the gate contacts alternately at the top and bottom,
+   whatever botc asks. S2's NMOS therefore needs a poly strap to join its
+   second finger to the first, and that finger's own contact, then joined
+   to nothing, failed metal1's least area of 0.083 um2 until it was
+   enlarged.
+
+Steering stubs crossing in one channel
+   The first drawing of cancel_steer ran stubs from the rows above and
+   below a channel onto one track for each net, and two of them crossed,
+   which LVS reported as a short. Each net now has one track for stubs
+   from above and another for stubs from below.
