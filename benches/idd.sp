@@ -16,14 +16,20 @@ xdut     vdd vss vcm isink ibias in out sel0 sel1 sel2
 * A failed operating point stops the run. ngspice would otherwise fall
 * back to a transient and take its end state, which need not be DC.
 optran 1 1 1 0 10u 0
-save out vsupply#branch
+save out vsupply#branch vhost_supply#branch visink_meter#branch
 op
 let rest_mv = (v(out) - out_rest)*1000
 echo "rest_mv = $&rest_mv"
 
+* The ISINK source's own replica leg is the host's, so only ISINK itself
+* counts against the IP's supply current.
 tran 1u 200u
 meas tran supply_avg avg i(vsupply) from=100u to=200u
-let idd_ua = -supply_avg*1e6
+meas tran host_avg avg i(vhost_supply) from=100u to=200u
+meas tran isink_avg avg i(visink_meter) from=100u to=200u
+let host_own_ua = (-host_avg - isink_avg)*1e6
+let idd_ua = -supply_avg*1e6 - host_own_ua
 echo "idd_ua = $&idd_ua"
+echo "host_own_ua = $&host_own_ua"
 .endc
 .end

@@ -16,7 +16,7 @@ ambient and LED DC in 1 uA steps, so only the pulsatile residual of up to
 2 uA peak reaches Rf. OUT rests at VCM (0.80 V) and moves by -200 kOhm
 times the residual. The input noise from 1 Hz to 20 kHz at full code is
 at most 142.8 pA rms over the corners (row noise, ff_hot, with the
-array, the feedback network, the op-amp and the bias mirror extracted). The IP runs from 1.71 V to 1.89 V over
+eight drawn blocks extracted). The IP runs from 1.71 V to 1.89 V over
 -20 C to 70 C.
 
 Each of the seven 1 uA units is an nfet_01v8 of 160 um2 above a 400 kOhm
@@ -116,7 +116,7 @@ provide, as the benches apply it.
      - 0.80 V reference from a source of 50 Ohm, as simulated. It returns
        the photocurrent (7 uA at full code). The residual transimpedance
        stays within 1 % of its 0.80 V value over at least +/-270 mV of VCM
-       (row vcm_range, ff_hot, the four drawn blocks extracted).
+       (row vcm_range, ff_hot, the eight drawn blocks extracted).
    * - ISINK
      - in
      - 7 uA sourced from VDD into the reference leg. The pin sits at least
@@ -218,7 +218,7 @@ and a bias filtered below 1 Hz carries no in-band noise.
    VDD --[Rdeg]--+-- xsource (gate g1) --x-- xcascode (gate g2) --> ISINK pin
                  |                       |            ^
    replica leg, a diode copy,        boost amplifier: g2 = VDD - 0.95 V
-   1 TOhm/1 nF filter to g1          - 30 (x - (VDD - 0.34 V)), pole 1 MHz
+   1 MOhm/10 uF filter to g1         - 30 (x - (VDD - 0.34 V)), pole 1 MHz
 
 The following table gives its devices.
 
@@ -249,8 +249,8 @@ The following table gives its devices.
        resistance by about 30.
    * - replica leg and filter
      - Rdeg, xsource and the regulated cascode again, diode-connected
-       around both devices and fed by an ideal 7 uA to VSS, through a
-       noiseless 1 TOhm into 1 nF to VDD
+       around both devices and fed by 7 uA to VSS, through a noiseless
+       1 MOhm into 10 uF to VDD and a buffer onto g1
      - sets g1 so that the output is 7 uA at every corner. Its own boost
        amplifier holds the replica's source device at VDD - 0.34 V, so
        it sees the same VSD as xsource. A power-up buffer charges the
@@ -273,25 +273,25 @@ stays within 1 % of its value with 0.57 V across it.
      - Ripple into the pin (pA/mV)
      - Compliance (V)
    * - tt
-     - 6.994
+     - 7.000
      - 1.78
-     - 107.3
+     - 107.2
      - 17.3, 0.67
      - 0.57
      - 0.285
    * - ss_cold
      - 7.000
-     - 1.63
+     - 1.64
      - 94.9
      - 14.5, 0.60
      - 0.63
      - 0.295
    * - ff_hot
      - 7.000
-     - 1.80
-     - 120.2
+     - 1.81
+     - 120.1
      - 20.3, 0.73
-     - 0.56
+     - 0.55
      - 0.270
 
 The current's mismatch against the replica is 0.18 % of 7 uA (one sigma
@@ -607,7 +607,7 @@ on, logic pins static) with c - 0.5 uA of light, and gives the light at
 which OUT meets VCM, less c - 0.5 uA, from OUT and the transimpedance
 read in the same deck. The following table gives the worst error of each
 corner over the seven trials, and with 30 mismatch samples at the top
-threshold (6.5 uA), from ``signoff run`` with the four drawn blocks
+threshold (6.5 uA), from ``signoff run`` with the eight drawn blocks
 extracted.
 
 .. list-table::
@@ -617,14 +617,14 @@ extracted.
      - Trials 1 to 7, threshold error (unit)
      - 6.5 uA, 30 samples (unit)
    * - tt
-     - -0.006 to -0.029
-     - -0.017 to -0.039
+     - -0.006 to -0.030
+     - -0.006 to -0.056
    * - ss_cold
-     - -0.010 to -0.034
-     - -0.023 to -0.044
+     - -0.010 to -0.035
+     - -0.012 to -0.059
    * - ff_hot
-     - -0.003 to -0.026
-     - -0.011 to -0.036
+     - -0.003 to -0.027
+     - -0.001 to -0.054
 
 The limits are 0.16 unit at every trial (row search_threshold, the
 threshold budget of the architecture, section 8) and 0.1 unit with mismatch (row search_threshold_mismatch).
@@ -632,8 +632,10 @@ threshold budget of the architecture, section 8) and 0.1 unit with mismatch (row
 Every threshold lies a little low, and more so at higher codes, because
 the units run about 0.4 % below the reference leg in the circuit
 (section 5, row unit_error_circuit) and the TIA's offset adds about
-1 mV at OUT. The comparator's own offset comes on top. Its sigma is at
-most 2.11 mV (row cmp_offset), 0.011 unit at 200 kOhm. A threshold
+1 mV at OUT. With mismatch the ISINK source's own error (0.18 % sigma,
+section 2.1) reaches every unit, about 0.012 unit at 6.5 uA. The
+comparator's own offset comes on top. Its sigma is at most 2.02 mV (row
+cmp_offset of signoff/search_cmp.toml), 0.010 unit at 200 kOhm. A threshold
 within 0.1 unit of 6.5 uA keeps 6.4 uA on code 6, so row
 search_threshold_mismatch holds what 30 full searches at 6.4 uA would,
 at every corner. A half unit of 11 segments in place of 17, which raises
@@ -708,39 +710,49 @@ at ss_cold), and at most 0.655 % with 30 mismatch samples at each corner
 the output offset at CANCEL=7.
 
 Row supply_sensitivity gives the current into IN that moves OUT as 1 mV
-of VDD ripple does, worst from 10 Hz to 1 kHz, with the host's least
-output resistances on ISINK (1 GOhm) and IBIAS (100 MOhm). The psrr bench
-prints the same figure with ideal sources beside it, so the host's share
-shows. The following table gives both, from ``signoff run`` with the
-four drawn blocks extracted.
+of VDD ripple does, worst from 10 Hz to 1 kHz, with the ISINK source of
+section 2.1 on the same supply and IBIAS's least output resistance
+(100 MOhm). The psrr bench splits the figure by rippling the ISINK
+source's supply branch alone (the host's share) and the rest alone with
+IBIAS's resistance taken out (the IP's own). The following table gives
+all three, from ``signoff run`` with the eight drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - CANCEL=0 (pA/mV)
-     - CANCEL=0, ideal sources (pA/mV)
+     - CANCEL=0, IP alone (pA/mV)
      - CANCEL=7 (pA/mV)
-     - CANCEL=7, ideal sources (pA/mV)
+     - CANCEL=7, IP alone (pA/mV)
+     - CANCEL=7, ISINK source alone (pA/mV)
    * - tt
-     - 0.160
-     - 0.145
-     - 1.036
-     - 0.239
+     - 0.162
+     - 0.146
+     - 0.446
+     - 0.246
+     - 0.262
    * - ss_cold
-     - 0.572
-     - 0.558
-     - 0.965
-     - 0.034
+     - 0.573
+     - 0.559
+     - 0.594
+     - 0.023
+     - 0.626
    * - ff_hot
-     - 0.218
-     - 0.176
-     - 0.918
-     - 0.308
+     - 0.219
+     - 0.177
+     - 0.407
+     - 0.322
+     - 0.169
 
-At full code ISINK reaches IN one to one, so the ripple across the host's
-1 GOhm, about 1 pA per mV, dominates. A host source of 100 MOhm would give
-about 10 pA/mV (design review T2) and fail the row.
+At CANCEL=0 ISINK's share is below 1e-8 pA/mV, because no unit reaches
+IN. At full code ISINK reaches IN one to one, and the ripple across the
+source's output resistance (1.6 to 1.8 GOhm) sets the host's share. The
+three figures are the largest from 10 Hz to 1 kHz of complex sums, so the
+two shares need not add up to the whole. The source of 1 GOhm that
+section 2 used to ask for gave about 1 pA/mV at CANCEL=7 (design review
+T2).
+
 The drawn feedback network has its own sign-off too, ``signoff run
 signoff/tia_feedback.toml``, which ended SIGNOFF PASS with no DRC error,
 an LVS match of 25 devices and 5 ports, and Rf/Rinj from 0.1996 V/V to
@@ -859,8 +871,8 @@ The tester reads the ratio with the test pins static, so the testmode
 bench (benches/testmode.sp) holds TSER and TOUT high and TSHUNT low, as
 calla_ctrl does in test mode, and steps VTEST from VCM - 0.5 V to
 VCM + 0.5 V in a DC sweep with the light off. In ``signoff run``, with
-the four drawn blocks extracted, the ratio lies from 0.1990 V/V to
-0.2003 V/V over every corner and 30 mismatch samples (row
+the eight drawn blocks extracted, the ratio lies from 0.1990 V/V to
+0.2001 V/V over every corner and 30 mismatch samples (row
 test_ratio).
 
 The testmode_sequence bench runs the production sequence through
@@ -1518,22 +1530,26 @@ Stretch row search_fast_pulse misses, as it is meant to, because it shows
 fast mode on a pulsing light (section 4.4). The points below were not
 checked or bear on the verification.
 
-* cancel_steer, half_unit, test_mux and search_cmp are not drawn, so
-  their figures rest on estimated wire loads, as do the wires between
-  blocks in the top cell.
-* The crossings in the design review were run before tia_opamp and
-  bias_mirror were drawn, with those two blocks as schematics with
-  estimated wire loads. They have not been rerun since.
-* The drawn blocks' rows are simulated without mismatch, and no gradient
-  study has been made of the op-amp's or the bias mirror's placement.
+* The macro is not drawn, so the wires between the eight drawn blocks
+  keep the top cell's estimated loads.
+* The drawn blocks' own rows are simulated without mismatch, except the
+  comparator's, and no gradient study has been made of the op-amp's, the
+  bias mirror's, the steering's, the half unit's or the comparator's
+  placement.
+* The model's host term is still a white 0.7 pA/rtHz on ISINK (rows
+  model_range_host), not the application circuit's noise with flicker.
+* The leakage benches read ngspice's gmin across every junction. The
+  steering's bench sets gmin to 1e-15 S. benches/leak.sp keeps the
+  default 1e-12 S, so row test_leakage (0.38 pA at ff_hot) may differ
+  from the junctions' own leakage by a few tenths of a pA.
 * IBIAS was simulated at 2 uA only, and its noise was not varied.
-* The THD run at ss_cold with 5.7 uA of DC at CANCEL=5 starts from
-  ngspice's transient operating point, because Newton, gmin stepping and
-  source stepping fail there. It did not before the bench currents
-  gained their source resistance. The run settles for 1 ms before it measures, its
-  rest lies 19.0 mV from the intended point (row thd_search_rest) and
-  its -97.2 dBc fits the other corners, but no operating point of that
-  run was found directly.
+* Every deck deselects ngspice's transient operating point, so no figure
+  comes from one. The THD run at ss_cold with 5.7 uA of DC at CANCEL=5,
+  which an earlier version of this datasheet listed as starting from a
+  transient operating point, finds its operating point by gmin stepping
+  since the comparator's latch has one state at DC (design review V1).
+  Some operating points at ss_cold with mismatch still need gmin or
+  source stepping.
 * ngspice's ``.noise`` holds no shot noise of switch leakage. The model's
   leakage term (0.035 pA at tt) is the only account of it.
 * The search bench compresses the beat-mode spacing to 2 cycles, so the

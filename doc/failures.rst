@@ -72,8 +72,8 @@ ISINK source error in the search thresholds
    0.38 % of sigma. Every unit carries that error, so at 6.5 units it moved
    the threshold by up to 0.1 unit. The replica now copies the output's
    regulated cascode, so its source device sits at the output's drain
-   level, and both resistors are 2.85 um wide, which gives 6.994 to
-   7.000 uA and 0.18 % of sigma (30 samples at tt).
+   level, and both resistors are 2.85 um wide, which gives 7.000 uA at
+   every corner and 0.18 % of sigma (30 samples at tt).
 
 ISINK replica servo rang in every transient
    A first fix held the replica's drain level with a behavioural servo of
@@ -84,6 +84,15 @@ ISINK replica servo rang in every transient
    source's own bench jumped between solutions under ngspice's hsa mode,
    which signoff selects (2.9 uA at one point). The replica's own copy of
    the regulated cascode has neither fault.
+
+ISINK bias node held only by gate leakage
+   The application circuit's filtered bias first reached the source's
+   gate through a noiseless 1 TOhm. That left the gate held only by the
+   device's gate leakage, Newton failed at 135 of the 162 points of the
+   VCM bench's sweeps at CANCEL=7, and gmin stepping had to find each
+   one, so the bench took 270 s a run against 123 s with an ideal ISINK.
+   The filter is now 1 MOhm into 10 uF, buffered onto the gate, and no
+   point needs gmin stepping.
 
 Feedback resistor body on a global node
    tia_feedback had no vss pin, so its res_high_po bodies were tied to node 0

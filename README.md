@@ -30,61 +30,65 @@ The datasheet, with the host's pin requirements, the controller's timing, the el
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/calla_sink.toml`, in which cancel_array, tia_feedback, tia_opamp and bias_mirror are simulated as extracted from their layouts (capacitance only) and every other block as its schematic netlist (transistors, junction areas and estimated wire loads). The last column names the extracted blocks behind each figure. The ratio bench holds cancel_array alone, and the leakage bench holds test_mux with tia_feedback. Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
+The figures below come from `signoff run signoff/calla_sink.toml`, in which all eight analog blocks (cancel_array, cancel_steer, half_unit, tia_opamp, tia_feedback, bias_mirror, test_mux and search_cmp) are simulated as extracted from their layouts (capacitance only), and the wires between them keep the top cell's estimated loads. ISINK comes from the datasheet's application circuit (datasheet section 2.1, and section 1.9 below). The last column names the extracted blocks behind each figure. The ratio bench holds cancel_array alone, and the leakage bench holds test_mux with tia_feedback's schematic. Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
 
 | figure | limit | worst | where | extracted |
 |---|---|---|---|---|
 | unit-to-reference ratio error | at most 3 % | 0.43 % | ss_cold, mismatch | array |
-| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 142.8 pA | ff_hot | array, feedback network, op-amp and bias mirror |
-| input noise with the host's 0.7 pA/rtHz on ISINK | at most 250 pA | 173.7 pA | ff_hot | array, feedback network, op-amp and bias mirror |
-| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.6 dBc | ff_hot | array, feedback network, op-amp and bias mirror |
-| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.7 dBc | ss_cold | array, feedback network, op-amp and bias mirror |
-| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.4 deg | ff_hot | array, feedback network, op-amp and bias mirror |
-| TIA phase margin in test mode, tester on TPAD | at least 55 deg | 76.1 deg | ff_hot | array, feedback network, op-amp and bias mirror |
-| closed-loop bandwidth | at least 40 kHz | 63.8 kHz | ss_cold | array, feedback network, op-amp and bias mirror |
-| test-switch leakage into IN | at most 100 pA | 0.20 pA | ff_hot | feedback network |
-| supply current, ISINK and IBIAS included | at most 160 uA | 90.6 uA | tt | array, feedback network, op-amp and bias mirror |
-| residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | array, feedback network, op-amp and bias mirror |
-| residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | array, feedback network, op-amp and bias mirror |
-| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.2 mV | ss_cold | array, feedback network, op-amp and bias mirror |
-| output offset from an operating point | within 100 mV | -9.1 mV | ss_cold, mismatch | array, feedback network, op-amp and bias mirror |
+| input noise, 1 Hz to 20 kHz, CANCEL=7 | at most 250 pA | 142.8 pA | ff_hot | all eight blocks |
+| input noise with the ISINK source's own noise | at most 250 pA | 186.6 pA | ff_hot | all eight blocks |
+| THD, 1 kHz, 2 uA peak over 5 uA, CANCEL=5 | at most -60 dBc | -112.6 dBc | ff_hot | all eight blocks |
+| THD with 4.5 or 5.5 uA of DC at CANCEL=5 | at most -60 dBc | -103.7 dBc | ss_cold | all eight blocks |
+| TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.3 deg | ff_hot | all eight blocks |
+| TIA phase margin in test mode, tester on TPAD | at least 55 deg | 76.1 deg | ff_hot | all eight blocks |
+| closed-loop bandwidth | at least 40 kHz | 63.8 kHz | ss_cold | all eight blocks |
+| test-switch leakage into IN | at most 100 pA | 0.38 pA | ff_hot | test mux |
+| supply current, ISINK and IBIAS included | at most 160 uA | 90.6 uA | tt | all eight blocks |
+| residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | all eight blocks |
+| residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | all eight blocks |
+| output offset, CANCEL=7 with 7 uA | within 100 mV | -7.3 mV | ss_cold | all eight blocks |
+| output offset from an operating point | within 100 mV | -13.3 mV | ss_cold, mismatch | all eight blocks |
 | VDD - VG left to the host's ISINK source | at least 0.5 V | 0.570 V | ss_cold, mismatch | array |
-| VCM span with transimpedance within 1 % | at least +/-50 mV | +/-270 mV | ff_hot | array, feedback network, op-amp and bias mirror |
-| start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.033 ms | ss_cold | array, feedback network, op-amp and bias mirror |
-| test-mode ratio with the test pins held | 0.196 to 0.204 V/V | 0.1990 V/V | ss_cold, mismatch | array, feedback network, op-amp and bias mirror |
+| VCM span with transimpedance within 1 % | at least +/-50 mV | +/-270 mV | ff_hot | all eight blocks |
+| start-up after a 10 us supply ramp, calla_ctrl reset through it | at most 2 ms | 0.033 ms | ss_cold | all eight blocks |
+| test-mode ratio with the test pins held | 0.196 to 0.204 V/V | 0.1990 V/V | ss_cold, mismatch | all eight blocks |
 | Rf/Rinj of the feedback network alone at DC (signoff/tia_feedback.toml) | 0.196 to 0.204 V/V | 0.2005 V/V | ss_cold, mismatch | feedback network |
-| time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | array, feedback network, op-amp and bias mirror |
-| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.038 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
-| model dynamic range on a PPG record (stretch) | at least 78 dB | 79.9 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
+| time S1 and S3 conduct together, entry and exit | 0 ns | 0 ns | every corner | all eight blocks |
+| model against transistor noise, CANCEL=7 | within 1.5 dB | 0.038 dB | ff_hot | model; all eight blocks |
+| model dynamic range on a PPG record (stretch) | at least 78 dB | 79.9 dB | ff_hot | model; all eight blocks |
 | calla_ctrl logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | none (RTL) |
 | calla_ctrl route violations, and setup and hold slack with a 5 % derate | no violation, no negative slack | 0 violations, 744.3 ns setup, 0.210 ns hold | slow and fast Liberty | routed controller |
 
-The project's own rows for the search, the comparator, supply rejection and the model are given in the following table, from the same run. Its last two rows come from the sign-off runs of the drawn op-amp and bias mirror alone.
+The project's own rows for the search, supply rejection, the model and the drawn blocks are given in the following table, from the same run. The rows that name a block's own configuration come from that configuration's sign-off run.
 
 | figure | limit | worst | where | extracted |
 |---|---|---|---|---|
-| search residual, fast mode, steady light from 0 to 7.5 uA | within 0.7 uA | 0.5 uA | every corner, 7.5 uA | array, feedback network, op-amp and bias mirror |
-| search threshold error, each trial with the logic pins static | within 0.16 unit | -0.034 unit | ss_cold, 6.5 uA | array, feedback network, op-amp and bias mirror |
-| search threshold error with mismatch, 6.5 uA | within 0.1 unit | -0.044 unit | ss_cold, 30 samples | array, feedback network, op-amp and bias mirror |
-| found code against the nearest code, at least 0.25 unit from a threshold and at 1.3, 3.7, 5.7 and 6.3 uA | equal | equal | every corner | array, feedback network, op-amp and bias mirror |
-| found code with 9 uA of light | 7 | 7 | every corner | array, feedback network, op-amp and bias mirror |
-| OUT after the search, less its intended value | within 100 mV | -22.6 mV | ss_cold, 7.5 uA | array, feedback network, op-amp and bias mirror |
-| beat-mode code, 4.9 uA with a 2 uA peak pulse, spacing compressed to 2 cycles | 5 | 5 | every corner | array, feedback network, op-amp and bias mirror |
-| fast-mode code on the same light (stretch, shown to miss) | 5 | 4 | every corner | array, feedback network, op-amp and bias mirror |
-| THD with the DC 0.7 unit off the code, CANCEL=5 | at most -60 dBc | -97.4 dBc | ss_cold | array, feedback network, op-amp and bias mirror |
-| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7, host sources of 1 GOhm (ISINK) and 100 MOhm (IBIAS) | at most 2 pA/mV | 1.03 pA/mV (0.56 pA/mV with ideal sources) | tt, CANCEL=7 | array, feedback network, op-amp and bias mirror |
-| unit current through its cascode against the reference leg's seventh, CANCEL=7 with 7 uA | at most 3 % | 0.41 % | ss_cold | array, feedback network, op-amp and bias mirror |
-| the same with mismatch | at most 3 % | 0.66 % | ff_hot, 30 samples | array, feedback network, op-amp and bias mirror |
-| test-mode ratio read through calla_ctrl's sequence | 0.196 to 0.204 V/V | 0.1990 V/V | ss_cold | array, feedback network, op-amp and bias mirror |
-| comparator offset sigma | at most 3 mV | 2.11 mV | ff_hot, 30 samples | none (search_cmp alone) |
-| comparator decision at 1 mV | at most 200 ns | 81.0 ns | ss_cold | none (search_cmp alone) |
-| comparator idle current | at most 1 nA | 0.036 nA | ff_hot | none (search_cmp alone) |
-| S1 and S3 together after a reset in test mode | at most 1 ns | 0.23 ns | ss_cold | array, feedback network, op-amp and bias mirror |
-| model against transistor noise, CANCEL=3 | within 1.5 dB | 0.042 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
-| model against transistor noise, 0.5 Hz to 10 Hz | within 1.5 dB | 0.130 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
-| model dynamic range with the host's ISINK allowance (stretch) | at least 78 dB | 78.2 dB | ff_hot | model; array, feedback network, op-amp and bias mirror |
+| search residual, fast mode, steady light from 0 to 7.5 uA | within 0.7 uA | 0.5 uA | every corner, 7.5 uA | all eight blocks |
+| search threshold error, each trial with the logic pins static | within 0.16 unit | -0.035 unit | ss_cold, 6.5 uA | all eight blocks |
+| search threshold error with mismatch, 6.5 uA | within 0.1 unit | -0.059 unit | ss_cold, 30 samples | all eight blocks |
+| found code against the nearest code, at least 0.25 unit from a threshold and at 1.3, 3.7, 5.7 and 6.3 uA | equal | equal | every corner | all eight blocks |
+| found code with 9 uA of light | 7 | 7 | every corner | all eight blocks |
+| OUT after the search, less its intended value | within 100 mV | -22.8 mV | ss_cold, 7.5 uA | all eight blocks |
+| beat-mode code, 4.9 uA with a 2 uA peak pulse, spacing compressed to 2 cycles | 5 | 5 | every corner | all eight blocks |
+| fast-mode code on the same light (stretch, shown to miss) | 5 | 4 | every corner | all eight blocks |
+| THD with the DC 0.7 unit off the code, CANCEL=5 | at most -60 dBc | -97.3 dBc | ss_cold | all eight blocks |
+| supply ripple referred to IN, 10 Hz to 1 kHz, CANCEL=0 and 7, with the ISINK source on the same supply | at most 2 pA/mV | 0.59 pA/mV (0.63 pA/mV from the ISINK source alone and 0.023 pA/mV from the IP alone, ss_cold, CANCEL=7) | ss_cold, CANCEL=7 | all eight blocks |
+| unit current through its cascode against the reference leg's seventh, CANCEL=7 with 7 uA | at most 3 % | 0.41 % | ss_cold | all eight blocks |
+| the same with mismatch | at most 3 % | 0.69 % | ss_cold, 30 samples | all eight blocks |
+| test-mode ratio read through calla_ctrl's sequence | 0.196 to 0.204 V/V | 0.1989 V/V | ss_cold | all eight blocks |
+| S1 and S3 together after a reset in test mode | at most 1 ns | 0.21 ns | tt | all eight blocks |
+| model against transistor noise, CANCEL=3 | within 1.5 dB | 0.041 dB | ff_hot | model; all eight blocks |
+| model against transistor noise, 0.5 Hz to 10 Hz | within 1.5 dB | 0.130 dB | ff_hot | model; all eight blocks |
+| model dynamic range with the host's ISINK allowance (stretch) | at least 78 dB | 78.2 dB | ff_hot | model; all eight blocks |
 | op-amp loop phase margin with the feedback network's schematic, the photodiode and 2 pF (signoff/tia_opamp.toml) | at least 65 deg | 73.3 deg | ff_hot | op-amp |
 | current of one op-amp source finger on pbias against IBIAS (signoff/bias_mirror.toml) | 0.95 to 1.05 A/A | 0.996 A/A | ss_cold | bias mirror |
+| steering leakage into IN with every unit on DUMP (signoff/cancel_steer.toml) | at most 100 pA | 0.36 pA | ff_hot | steering |
+| half unit against a unit on one gate line (signoff/half_unit.toml) | 0.47 to 0.53 A/A | 0.508 A/A | ff_hot | half unit |
+| test-switch leakage into IN at every corner (signoff/test_mux.toml) | at most 100 pA | 0.40 pA | tt | test mux |
+| comparator offset sigma (signoff/search_cmp.toml) | at most 3 mV | 2.02 mV | ff_hot, 30 samples | comparator |
+| comparator offset without mismatch | within 3 mV | -1.55 mV | ff_hot | comparator |
+| comparator decision at 1 mV | at most 200 ns | 104.8 ns | ss_cold | comparator |
+| comparator idle current | at most 1 nA | 0.048 nA | ff_hot | comparator |
 
 The fast search at tt finds code 4 for 4.2 uA of light in 99 us. The plot is drawn by tools/plot_search.py from a `signoff sim` run of the search bench at tt, which `make plots` makes.
 
@@ -192,7 +196,7 @@ The benches hold the IP to the conditions in the following table.
 | OUT load | 2 pF sampling stage |
 | tester on TPAD | 100 pF in parallel with 10 MOhm to ground, assumed |
 | VCM | 0.80 V from the host reference through 50 Ohm |
-| ISINK | 7 uA from the datasheet's application circuit (section 2.1), a degenerated pfet_01v8 source with a regulated cascode of kit devices, on a supply branch of its own that carries the same supply; 6.994 to 7.000 uA, 1.63 to 1.80 GOhm, 95 to 120 pA rms from 1 Hz to 20 kHz with flicker and 0.30 V of compliance on its own bench (benches/host_isink.sp) |
+| ISINK | 7 uA from the datasheet's application circuit (section 2.1), a degenerated pfet_01v8 source with a regulated cascode of kit devices, on a supply branch of its own that carries the same supply; 7.000 uA, 1.64 to 1.81 GOhm, 95 to 120 pA rms from 1 Hz to 20 kHz with flicker and 0.30 V of compliance on its own bench (benches/host_isink.sp) |
 | IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance and 100 MOhm to VDD in the bench |
 | SEL, HALF, STROBE, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode_sequence, startup and search benches; VDD-referred logic levels through 1 kOhm in the others, with STROBE low and HALF low except in the search-threshold bench |
 | CMP | read by a kit buffer (sky130_fd_sc_hd__buf_1) in every bench, and by calla_ctrl behind it where calla_ctrl runs |
