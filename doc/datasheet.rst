@@ -806,7 +806,9 @@ opamp --schematic``) and as extracted (``signoff run``).
 The crossover is about 4 % lower on the extraction, as the extracted
 Miller capacitance, about 4 % larger (section 9), would make it, and the
 phase margin is about 1 deg higher. The closed-loop bandwidth, which Rf
-and Cf set, moves by at most 0.3 %.
+and Cf set, moves by at most 0.3 %. Row opamp_rest holds the bench's
+operating point, OUT within 100 mV of VCM (-1.2 mV at tt), so the loop
+is not read about a wrong point.
 
 The drawn bias mirror's sign-off, ``signoff run
 signoff/bias_mirror.toml``, holds row pbias_copy on benches/pbias.sp: the
@@ -819,7 +821,11 @@ ff_hot. At ss_cold and ff_hot it differs from the schematic by up to
 0.6 %. The layout's fingers extract as single-finger devices where the
 schematic has two-finger ones, and the schematic's ss_cold run, rerun
 with those devices split into single fingers, gives the extracted figure
-within 0.001 %. The ff_hot run was not repeated that way.
+within 0.001 %. The ff_hot run was not repeated that way. Row pbias_rest
+holds the IBIAS pin's current between 1.9 uA and 2.1 uA (2.010 uA to
+2.013 uA), which a mirror stuck off would not give. With the finger's
+drain at the tail device's VSD of 0.231 V in place of 0.8 V the copy is
+0.976 at every corner (figure copy_ratio_tail, which no row judges).
 
 The noise figures come from ``.noise``. In normal mode the controller's
 outputs are static and only CLK toggles. ngspice has no periodic noise
@@ -1132,8 +1138,11 @@ ports in Magic and netgen, 549.4 fF of extracted wiring, and Rf/Rinj from
 at ss_cold). Its planted fault, a metal3 strap that shorts one Rf unit
 (tests/faults/rf_unit_strap.patch), is caught by LVS. Magic's extraction
 gives the MIM device its schematic size and adds 427 fF between IN and OUT
-beside it, so the extracted Cf is about 4 % above the schematic's 10.0 pF
-and the loop rows see it.
+beside it, so the loop rows see Cf about 4 % above the schematic's
+10.0 pF. That 427 fF is the MIM's metal4-over-metal3 overlap, which
+Magic's sky130A extraction counts as wiring although the top plate lies
+between the two, so silicon does not have it (design review V2). The
+same artefact adds 130.8 fF between first and zero in tia_opamp.
 
 tia_opamp is drawn by layout/tia_opamp.py (gdstk) from the kit's
 pfet_01v8_lvt, pfet_01v8, nfet_01v8, cap_mim_m3_1 and res_high_po_0p69
@@ -1183,8 +1192,45 @@ which 4.5 fF couples to OUT.
 error in KLayout's deck or Magic's rules, an LVS match of 9 devices and 6
 ports, and 552.5 fF of extracted wiring. Magic adds 130.8 fF between
 first and zero beside the MIM device, as it does beside Cf, so the
-extracted Miller capacitance is about 4 % above the schematic's 2.98 pF.
-Its row holds the op-amp's loop on its own bench (section 5). Its planted
+extracted Miller capacitance is about 4 % above the schematic's 2.98 pF,
+an extraction artefact like the 427 fF beside Cf. Its row holds the
+op-amp's loop on its own bench (section 5).
+
+The signed-off loop rows keep both artefacts. ``make mim_overlap`` runs
+the loop bench of ``signoff/calla_sink.toml`` at each corner and code,
+takes the two capacitors out of copies of the extracted netlists
+(tools/mim_overlap.py) and reruns those copies. The following table
+gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, signed off (deg)
+     - Phase margin, without the overlap (deg)
+     - Bandwidth, signed off (kHz)
+     - Bandwidth, without the overlap (kHz)
+   * - tt
+     - 77.2
+     - 76.6
+     - 78.6
+     - 82.1
+   * - ss_cold
+     - 83.2
+     - 82.6
+     - 63.8
+     - 66.3
+   * - ff_hot
+     - 72.3
+     - 71.8
+     - 100.6
+     - 105.7
+
+Without the overlap the phase margin is 0.5 deg to 0.6 deg lower and the
+bandwidth 4 % to 5 % higher, at CANCEL=0 and 7 alike. Row phase_margin's
+worst figure therefore moves from 72.3 deg to 71.8 deg and row
+bandwidth's from 63.8 kHz to 66.3 kHz, both still far from their limits
+of 55 deg and 40 kHz. Its planted
 fault (tests/faults/pair_drain_swap.patch) puts the drain strip of one
 xp_inn finger on first and the drain strip that two xp_inp fingers share
 on mirror, and LVS catches it.

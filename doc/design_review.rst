@@ -362,9 +362,11 @@ bench was also run once, outside CI, at the crossings that the
 specification's ranges allow. ``make crossings`` runs them through
 ``review/crossings.toml``, which adds the five corners below
 (``review/crossing_corners.toml``) to the sign-off configuration, with 30
-mismatch samples for the ratio and test-ratio rows. It also runs the
-comparator, supply rejection, noise, THD, the threshold bench and the
-search in both modes.
+mismatch samples for the ratio and test-ratio rows. It also runs supply
+rejection, noise, THD, the threshold bench and the search in both modes,
+and the own benches of the drawn feedback network, op-amp, bias mirror,
+half unit, steering and comparator through review configurations that
+add the same corners to theirs.
 
 .. list-table::
    :header-rows: 1

@@ -130,7 +130,7 @@ The placement is given by the following table, left to right. Rf's units are spr
 
 `make feedback_centroid` applies an assumed linear sheet-resistance gradient of 0.01 % per um in both axes to the placement table, a calculation with no simulation. This placement leaves 0.000 % of ratio error, because both centroids coincide and the one row sees the y gradient equally. A plain order of the same cells (the four Rf units first, then Rinj) puts Rf's centroid 12 pitches from Rinj's and leaves -0.140 %.
 
-`signoff run signoff/tia_feedback.toml` signs off the drawn network alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 25 devices and 5 ports, 549.4 fF of extracted wiring, and Rf/Rinj from 0.1996 V/V to 0.2005 V/V at DC over 30 fixed-seed samples at each corner on the extracted netlist (benches/feedback.sp, row test_ratio). Its planted fault, a metal3 strap that shorts one Rf unit, is caught by LVS. Magic's extraction adds 427 fF between IN and OUT beside the MIM device, so the whole circuit's loop rows see Cf about 4 % above the schematic's 10.0 pF.
+`signoff run signoff/tia_feedback.toml` signs off the drawn network alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 25 devices and 5 ports, 549.4 fF of extracted wiring, and Rf/Rinj from 0.1996 V/V to 0.2005 V/V at DC over 30 fixed-seed samples at each corner on the extracted netlist (benches/feedback.sp, row test_ratio). Its planted fault, a metal3 strap that shorts one Rf unit, is caught by LVS. Magic's extraction adds 427 fF between IN and OUT beside the MIM device, its metal4-over-metal3 overlap, which silicon does not have, and 130.8 fF between first and zero beside the op-amp's Miller capacitor. The signed-off loop rows keep both. Without them (`make mim_overlap`, copies of the extracted netlists) the worst phase margin falls from 72.3 deg to 71.8 deg and the worst bandwidth rises from 63.8 kHz to 66.3 kHz (datasheet section 9).
 
 ### 1.3 Op-amp layout
 
@@ -232,7 +232,7 @@ The other targets are listed below.
 | target | what it runs |
 |---|---|
 | `make corners CANCEL=7` | main, noise and loop benches at every corner |
-| `make noise CANCEL=7 CORNER=ff_hot` | integrated input noise without and with the host's ISINK allowance, and its split by source (array, Rf, op-amp, switches, host ISINK), each thermal and flicker; the extracted array is one term, and `signoff sim signoff/calla_sink.toml noise --schematic` splits its units from its reference leg |
+| `make noise CANCEL=7 CORNER=ff_hot` | integrated input noise without and with the ISINK source's noise, and its split by source (array, Rf, op-amp, switches, ISINK source), each thermal and flicker; the extracted array is one term, and `signoff sim signoff/calla_sink.toml noise --schematic` splits its units from its reference leg |
 | `make mc` | ratio, static testmode and search-threshold benches with 30 fixed-seed mismatch samples at every corner |
 | `make testmode` | the test ratio with the test pins held, the production test sequence through calla_ctrl at every corner, and the loop in test mode |
 | `make tables` | regenerates the gm/ID tables in `tables/gmid` |
@@ -243,7 +243,10 @@ The other targets are listed below.
 | `make feedback` | draws `build/gds/tia_feedback.gds`, runs `signoff run signoff/tia_feedback.toml` and redraws `doc/plots/tia_feedback.png` |
 | `make feedback_centroid` | the gradient study of the feedback row's placement |
 | `make tia` | draws `build/gds/tia_opamp.gds` and `build/gds/bias_mirror.gds`, runs `signoff run` on `signoff/tia_opamp.toml` and `signoff/bias_mirror.toml` and redraws their layout plots |
-| `make crossings` | each block's shortest bench, the comparator, supply rejection, noise, THD and the search in both modes at the five crossings between the signed-off corners, recorded in the design review |
+| `make input` | draws the steering, the half unit, the test mux and the comparator, runs `signoff run` on their four configurations and redraws their layout plots |
+| `make host_isink` | the ISINK application circuit's own bench at every corner, into `build/review/host_isink` |
+| `make mim_overlap` | the loop bench at every corner and code, rerun on copies of the extracted netlists without the MIM overlap capacitance that Magic adds |
+| `make crossings` | each block's shortest bench, the drawn blocks' own benches, supply rejection, noise, THD and the search in both modes at the five crossings between the signed-off corners, recorded in the design review |
 | `make loopcheck` | the loop broken at OUT by one source, beside Tian's method, at tt |
 | `make model CORNER=ss_cold` | fits the model at that corner from block runs, compares it with the whole circuit's noise at CANCEL=7 and 3, runs a beat-mode search at the start of each PPG record, prints its parameters and figures, keeps them in `build/model/` and draws a PPG record into `doc/plots/model_ppg.png` |
 | `make linearity` | the cancellation error of every code over 30 mismatch samples at every corner, from the model, into `build/model/linearity.md` |
@@ -258,14 +261,14 @@ The other targets are listed below.
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the top cell `calla_sink.spice` |
-| `benches/` | plain ngspice decks, one per figure group, the host `host.spice`, the bench board `board.spice` with static logic pins, and `controller.spice`, which places calla_ctrl in Icarus behind kit buffers |
+| `benches/` | plain ngspice decks, one per figure group, the host `host.spice` with the ISINK application circuit `host_isink.spice`, the bench board `board.spice` with static logic pins, and `controller.spice`, which places calla_ctrl in Icarus behind kit buffers |
 | `rtl/`, `tb/` | the controller in SystemVerilog and its self-checking Icarus bench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for calla_ctrl |
-| `layout/` | the drawing scripts of the array, the feedback network, the op-amp and the bias mirror, their shared shapes and device-cell runner (`drawing.py`), and the Magic scripts for their device cells |
+| `layout/` | the drawing scripts of the eight analog blocks, their shared shapes and device-cell runner (`drawing.py`), and the Magic scripts for their device cells |
 | `review/` | the configurations of the crossings runs and their corners |
 | `calla/` | noise integration, THD, the gain fit, the placement tables, the finger tables of matched pairs (`pairs.py`), the gradient studies of the array and the feedback network, and the model (equations in `model.py`) with its block runs, PPG records and search; `python3 -m calla.bench` is the model bench's command line |
-| `tools/` | the gm/ID script, the plot scripts, the generator of the datasheet's table and the run-time sum of a sign-off run by bench (`run_times.py`) |
-| `tests/` | known-answer tests of the calla package, the model, the datasheet's table and the placements of the four drawn blocks; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configurations of the front end and the four drawn blocks, the locked limits and the pending list |
+| `tools/` | the gm/ID script, the plot scripts, the generator of the datasheet's table, the run-time sum of a sign-off run by bench (`run_times.py`) and the loop rerun without the MIM overlap (`mim_overlap.py`) |
+| `tests/` | known-answer tests of the calla package, the model, the datasheet's table, the placements of the drawn blocks, the decks' operating-point setting and the offset deck's copy of the core; `tests/cases/` holds inputs made here, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations of the front end and the eight drawn blocks, the locked limits and the pending list |
 | `tables/gmid/` | gm/ID tables generated by `tools/gmid.py` |
 | `doc/` | the datasheet with its generated table and plots, design review findings and design failures |
