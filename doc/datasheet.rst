@@ -124,10 +124,11 @@ provide, as the benches apply it.
        ss_cold, extracted array), so the host's source must hold its
        current within 1 % with 0.57 V across it. ISINK reaches IN one to
        one at full code, so the source's noise must stay at or below
-       120 pA rms from 1 Hz to 20 kHz, flicker included, and its output
-       resistance to VDD must be at least 1 GOhm from 10 Hz to 1 kHz,
-       because supply ripple across it flows into IN (section 5, row
-       supply_sensitivity). Section 2.1 gives a source that meets all
+       200 pA rms from 1 Hz to 20 kHz, flicker included, which row
+       noise_host (250 pA with the IP's own 142.8 pA) leaves it, and its
+       output resistance to VDD must be at least 1 GOhm from 10 Hz to
+       1 kHz, because supply ripple across it flows into IN (section 5,
+       row supply_sensitivity). Section 2.1 gives a source that meets all
        three, which every bench uses.
    * - IBIAS
      - in
@@ -682,7 +683,7 @@ limit, or the median of the tt samples for a row run only with mismatch.
 Every SPICE row simulates the eight drawn analog blocks as extracted from
 their layouts (capacitance only). The wires between the blocks keep the
 top cell's estimated loads. The ratio bench holds cancel_array alone, and
-the leakage bench holds test_mux with tia_feedback's schematic. In the
+the leakage bench holds test_mux with tia_feedback, both extracted. In the
 testmode_sequence, startup and search rows, calla_ctrl runs as RTL in
 Icarus inside ngspice, behind kit buffers. The comparator rows (cmp_*)
 belong to search_cmp's own configuration (section 4.3). ISINK comes from
@@ -835,9 +836,12 @@ analysis, so any noise that CLK couples into IN is not in these figures.
 ----------------
 
 Every curve in this datasheet is drawn by ``make plots`` from a
-``signoff sim`` run of the present circuit at tt, with the four drawn
-blocks extracted, except the noise split (on the schematic, as below) and
-the model's record at ss_cold.
+``signoff sim`` run at tt, except the noise split (on the schematic, as
+below) and the model's record at ss_cold. The curves were last drawn with
+the four blocks then drawn extracted (cancel_array, tia_feedback,
+tia_opamp and bias_mirror), the other four as schematics and ISINK as an
+ideal source with 1 GOhm, and were not redrawn after the remaining blocks
+were drawn. The layout plots of section 9 are of the present drawings.
 
 The input noise density and its split by source at CANCEL=0 and 7 are
 shown below. The split needs device names, which extraction loses, so this
@@ -849,14 +853,12 @@ shares, as findings R1 and R2 of the design review expect.
 .. image:: plots/noise_tt.png
 
 The TIA loop gain and phase at CANCEL=0 and 7 are shown below, by Tian's
-two injections at the op-amp's inverting input, with the four drawn
-blocks extracted.
+two injections at the op-amp's inverting input.
 
 .. image:: plots/loop_tt.png
 
 The main transient with 7 uA of DC cancelled at CANCEL=7 and a 1 kHz
-residual of 2 uA peak is shown below, with the four drawn blocks
-extracted.
+residual of 2 uA peak is shown below.
 
 .. image:: plots/main_tt.png
 
@@ -1563,9 +1565,128 @@ so only runs made together are compared. search_cmp, whose bench did not change,
 
 With tia_opamp and bias_mirror drawn as well, a clean-clone CI run took
 791 s (13.2 minutes) on the same machine, and the spec phase of the
-calla_sink configuration summed 4,562 s over 596 run folders. The own
-configurations of the four drawn blocks add 57 s of simulation between
-them.
+calla_sink configuration summed 4,562 s over 596 run folders. A later CI
+run of the commit before the remaining four blocks were drawn summed
+4,352 s.
+
+With all eight blocks drawn, the comparison was made again on one
+machine: a clean-clone CI run of the commit before the steering, the
+half unit, the test mux and the comparator were drawn, and then, alone,
+one of the present commit. The following table gives the spec phase of
+the calla_sink configuration by bench for both (``tools/run_times.py``).
+The earlier commit summed 3,922 s on that machine, where the 4,352 s
+above came from another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs before
+     - Seconds before
+     - Runs after
+     - Seconds after
+   * - search
+     - 48
+     - 1,917
+     - 48
+     - 2,261
+   * - search_cmp
+     - 93
+     - 778
+     - 
+     - 
+   * - vcm
+     - 6
+     - 287
+     - 6
+     - 458
+   * - testmode_sequence
+     - 6
+     - 199
+     - 6
+     - 229
+   * - search_threshold
+     - 111
+     - 191
+     - 111
+     - 269
+   * - startup
+     - 3
+     - 145
+     - 3
+     - 168
+   * - testmode
+     - 93
+     - 122
+     - 93
+     - 201
+   * - thd
+     - 15
+     - 110
+     - 15
+     - 134
+   * - offset
+     - 93
+     - 86
+     - 93
+     - 106
+   * - ratio
+     - 90
+     - 22
+     - 90
+     - 22
+   * - loop
+     - 9
+     - 17
+     - 9
+     - 24
+   * - model
+     - 15
+     - 16
+     - 15
+     - 21
+   * - main
+     - 3
+     - 14
+     - 3
+     - 18
+   * - psrr
+     - 6
+     - 11
+     - 6
+     - 17
+   * - noise
+     - 3
+     - 5
+     - 3
+     - 6
+   * - idd
+     - 1
+     - 2
+     - 1
+     - 2
+   * - leak
+     - 1
+     - 0
+     - 1
+     - 0
+   * - total
+     - 596
+     - 3,922
+     - 503
+     - 3,937
+
+The calla_sink spec phase grew by 0.4 %, from 3,922 s to 3,937 s. The
+comparator's bench left it for search_cmp's own configuration, where its
+93 runs took 1,116 s on the drawn comparator, against 778 s on its
+schematic in the calla_sink configuration before. The whole-circuit
+benches run up to 65 % longer (testmode), with four more extracted blocks
+and the ISINK application circuit in every deck. The own configurations
+of the eight drawn blocks summed 1,171 s, most of it the comparator's,
+against 46 s for the four drawn before. All configurations together
+summed 5,108 s against 3,968 s, 29 % more. The
+CI run took 992 s (16.5 minutes) against 665 s (11.1 minutes), within
+the 30 minutes allowed.
 
 11 Open items
 -------------
@@ -1582,7 +1703,7 @@ checked or bear on the verification.
   comparator's, and no gradient study has been made of the op-amp's, the
   bias mirror's, the steering's, the half unit's or the comparator's
   placement.
-* The model's host term is still a white 0.7 pA/rtHz on ISINK (rows
+* The model's host term is still a white 0.7 pA/rtHz on ISINK (row
   model_range_host), not the application circuit's noise with flicker.
 * The leakage benches read ngspice's gmin across every junction. The
   steering's bench sets gmin to 1e-15 S. benches/leak.sp keeps the

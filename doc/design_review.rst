@@ -404,10 +404,10 @@ add the same corners to theirs.
 
 Every block kept working and every limit was met at every crossing. The
 worst figure of each crossing is given in the following table, from one
-``make crossings`` run of the present circuit with cancel_array and
-tia_feedback extracted and every other block as its schematic. Row
-main_gain_typ holds tt alone and is not judged here. The comparator and
-the search ran without mismatch.
+``make crossings`` run of the present circuit with all eight analog
+blocks extracted and ISINK from the application circuit (datasheet
+section 2.1). Row main_gain_typ holds tt alone and is not judged here.
+The comparator and the search ran without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -426,58 +426,58 @@ the search ran without mismatch.
      - 0.380
    * - VDD - VG, V (0.5 min)
      - 0.6055
-     - 0.7610
+     - 0.7609
      - 0.8996
      - 0.7028
      - 0.7974
    * - Test-switch leakage, pA (100)
-     - 0.382
-     - 0.382
-     - 0.290
-     - 0.110
-     - 0.202
+     - 0.02
+     - 0.02
+     - 0.58
+     - 0.22
+     - 0.38
    * - Test ratio, test pins held, 30 samples, V/V (0.196 to 0.204)
-     - 0.1988 to 0.2001
-     - 0.1989 to 0.2003
-     - 0.1990 to 0.2004
-     - 0.1988 to 0.2001
-     - 0.1990 to 0.2003
+     - 0.1991
+     - 0.1992
+     - 0.1993
+     - 0.1990
+     - 0.1993
    * - Test ratio through calla_ctrl, V/V (0.196 to 0.204)
      - 0.1988
-     - 0.1997
+     - 0.1996
      - 0.1998
      - 0.1995
      - 0.1988
    * - Rf/Rinj of the feedback network alone, V/V (0.196 to 0.204)
-     - 0.1996 to 0.2005
-     - 0.1996 to 0.2005
-     - 0.1996 to 0.2005
-     - 0.1996 to 0.2005
-     - 0.1996 to 0.2005
+     - 0.2005
+     - 0.2005
+     - 0.2005
+     - 0.2005
+     - 0.2005
    * - S1 and S3 conducting together, ns (0)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
    * - Phase margin, deg (55 min)
-     - 78.2
-     - 71.2
-     - 74.2
-     - 73.0
-     - 79.6
+     - 79.1
+     - 72.3
+     - 75.3
+     - 74.1
+     - 80.6
    * - Bandwidth, kHz (40 min)
-     - 61.1
-     - 100.4
-     - 104.4
-     - 107.8
+     - 61.2
+     - 100.6
+     - 104.6
+     - 108.0
      - 59.3
    * - Start-up with calla_ctrl reset, ms (2)
-     - 0.0338
-     - 0.0251
-     - 0.0243
-     - 0.0239
-     - 0.0345
+     - 0.034
+     - 0.025
+     - 0.024
+     - 0.024
+     - 0.035
    * - Transimpedance, kOhm (160 to 240)
      - 229.1
      - 177.2
@@ -485,95 +485,113 @@ the search ran without mismatch.
      - 164.1
      - 236.5
    * - Output offset, mV (+/-100)
-     - -7.00
-     - -6.37
-     - -6.28
-     - -6.89
-     - -6.54
+     - -7.2
+     - -6.5
+     - -6.4
+     - -7.0
+     - -6.8
    * - VCM range, mV (50 min)
      - 350
      - 270
      - 400
      - 400
      - 260
+   * - Op-amp loop phase margin on its own bench, deg (65 min)
+     - 80.1
+     - 73.3
+     - 76.3
+     - 75.3
+     - 81.4
+   * - pbias copy of IBIAS, A/A (0.95 to 1.05)
+     - 0.998
+     - 0.998
+     - 0.999
+     - 0.996
+     - 1.001
+   * - Half unit against a unit, A/A (0.47 to 0.53)
+     - 0.500
+     - 0.508
+     - 0.503
+     - 0.504
+     - 0.499
+   * - Steering leakage into IN, pA (100)
+     - 0.355
+     - 0.355
+     - 0.006
+     - 0.006
+     - 0.355
    * - search_cmp offset without mismatch, mV (+/-3)
-     - -0.651
-     - -0.951
-     - -1.351
-     - -0.551
-     - -1.351
+     - -0.85
+     - -1.15
+     - -1.45
+     - -0.65
+     - -1.55
    * - search_cmp decision time, ns (200)
-     - 80.0
-     - 62.7
-     - 41.2
-     - 81.0
-     - 47.0
+     - 101.8
+     - 78.7
+     - 51.9
+     - 104.8
+     - 58.8
    * - search_cmp idle current, nA (1)
-     - 0.0271
-     - 0.0327
-     - 0.0257
-     - 0.0223
-     - 0.0365
+     - 0.040
+     - 0.045
+     - 0.036
+     - 0.031
+     - 0.048
    * - search_cmp kickback at OUT, mV (no row)
-     - 7.91
-     - 11.86
-     - 13.42
-     - 4.48
-     - 16.78
+     - 8.36
+     - 12.13
+     - 13.74
+     - 5.24
+     - 17.04
    * - search_cmp kickback at VCM, mV (no row)
-     - 6.46
-     - 11.15
-     - 15.16
-     - 5.59
-     - 14.90
+     - 5.84
+     - 9.96
+     - 13.61
+     - 4.92
+     - 13.29
    * - Supply sensitivity, worst of CANCEL 0 and 7, pA/mV (2)
-     - 1.330
-     - 1.010
-     - 0.991
-     - 0.850
-     - 0.976
-   * - Supply sensitivity with ideal bench currents, worst of CANCEL 0 and 7, pA/mV (no row)
-     - 0.349
-     - 0.240
-     - 0.295
-     - 0.748
-     - 0.269
+     - 1.637
+     - 0.330
+     - 0.420
+     - 0.761
+     - 0.684
+   * - Supply sensitivity of the IP alone, worst of CANCEL 0 and 7, pA/mV (no row)
+     - 0.350
+     - 0.246
+     - 0.316
+     - 0.742
+     - 0.291
+   * - Supply sensitivity of the ISINK source alone, CANCEL=7, pA/mV (no row)
+     - 1.305
+     - 0.196
+     - 0.138
+     - 0.154
+     - 0.592
    * - Input noise at CANCEL=7, pA (250)
-     - 123.7
+     - 123.8
      - 142.9
      - 128.9
      - 130.9
-     - 122.0
-   * - Input noise with the host allowance, pA (250)
-     - 158.4
-     - 173.7
-     - 162.5
-     - 164.0
-     - 157.0
+     - 121.9
+   * - Input noise with the ISINK source's noise, pA (250)
+     - 161.6
+     - 186.6
+     - 169.6
+     - 171.2
+     - 160.2
    * - THD at CANCEL=5, worst of residual 0, +/-0.5 and +/-0.7 uA, dBc (-60)
-     - -82.1
-     - -102.0
-     - -111.3
-     - -112.9
-     - -77.7
-   * - Residual of the worst THD, uA
-     - +0.7
-     - +0.7
-     - +0.7
-     - +0.7
-     - +0.7
+     - -82.2
+     - -101.8
+     - -111.2
+     - -113.0
+     - -77.5
    * - Search threshold error, worst of trials 1 to 7, unit (+/-0.16)
-     - -0.028
-     - -0.026
-     - -0.032
-     - -0.036
+     - -0.029
      - -0.027
-   * - The same with 30 samples at each trial, unit (+/-0.1 at 6.5 uA)
-     - -0.037
-     - -0.035
-     - -0.042
-     - -0.046
-     - -0.035
+     - -0.033
+     - -0.036
+     - -0.028
    * - Fast-mode search, worst code error at 0, 1.3, 2.0, 3.7, 4.2, 5.7, 6.0, 6.3 and 7.5 uA (0)
      - 0
      - 0
@@ -587,11 +605,11 @@ the search ran without mismatch.
      - 0.50
      - 0.50
    * - Fast-mode search, worst rest from 0 to 7.5 uA, mV (+/-100)
-     - -28.4
-     - -13.6
-     - -16.6
-     - -19.2
-     - -32.5
+     - -28.6
+     - -13.7
+     - -16.7
+     - -19.3
+     - -32.7
    * - Fast-mode search, code at 9.0 uA (7)
      - 7
      - 7
@@ -611,23 +629,29 @@ the search ran without mismatch.
      - 4, 4, 4
      - 4, 4, 4
 
-The closest approach is the transimpedance at ff_passive_high, 1.5 %
+The closest approaches are the transimpedance at ff_passive_high, 1.5 %
 inside its upper limit, where the res_high_po of Rf is at its high corner
-and hot. The worst THD at a crossing, -77.7 dBc, comes with the search's
-largest residual (+0.7 uA, 5.7 uA of DC at CANCEL=5) at ff_passive_high.
-The VCM range is capped at 400 mV
-by the sweep. The supply sensitivity includes the host's 1 GOhm on ISINK.
+and hot, and the supply sensitivity at ss_hot_low, 1.64 pA/mV against
+2 pA/mV, of which the ISINK source alone gives 1.31 pA/mV. The worst THD
+at a crossing, -77.5 dBc, comes with the search's largest residual
+(+0.7 uA, 5.7 uA of DC at CANCEL=5) at ff_passive_high. The VCM range is
+capped at 400 mV by the sweep.
 
 On the pulsed light (2 uA peak at 8.4 kHz, spacing compressed to 2
 cycles), beat mode found 4 at 3.35 uA and 5 at 5.62 uA at every crossing,
 the neighbouring code of the median light (finding T5), and 5 at 4.9 uA.
 Fast mode found 4 at all three lights, as row search_fast_pulse shows at
-the signed-off corners. The search threshold rows were run again with
-the final deck, which puts 1 TOhm to ground on each node (Design
-failures, section 2), after the first run's deck fell back to a
-transient operating point at ss_passive_low, trial 1. The Rf/Rinj row is the feedback bench alone on
-the extracted network (``review/crossings_feedback.toml``), 30 samples at
-each crossing, which draw the same resistor mismatch at every crossing.
+the signed-off corners.
+
+The Rf/Rinj row is the feedback bench alone on the extracted network
+(``review/crossings_feedback.toml``), 30 samples at each crossing, which
+draw the same resistor mismatch at every crossing. The op-amp, pbias,
+half-unit, steering and comparator rows come from the review
+configurations of those blocks (``review/crossings_opamp.toml``,
+``crossings_bias.toml``, ``crossings_half.toml``,
+``crossings_steer.toml`` and ``crossings_cmp.toml``). No crossing run
+found its operating point by a transient, since every deck deselects
+it.
 
 3 Checked and found sound
 -------------------------
@@ -639,4 +663,7 @@ test-ratio mismatch were worked through and found sound. The CI time grew
 with the search. With the test ratio and the search thresholds read on
 static benches, the spec phase takes 37 % less simulation time than
 before, and a clean-clone CI run took 838 s on 8 cores (datasheet
-section 10).
+section 10). With all eight blocks drawn, a clean-clone CI run took
+992 s, and the calla_sink spec phase summed 3,937 s against 3,922 s for
+the commit before on the same machine, after the comparator's runs moved
+to its own configuration.

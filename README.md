@@ -30,7 +30,7 @@ The datasheet, with the host's pin requirements, the controller's timing, the el
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/calla_sink.toml`, in which all eight analog blocks (cancel_array, cancel_steer, half_unit, tia_opamp, tia_feedback, bias_mirror, test_mux and search_cmp) are simulated as extracted from their layouts (capacitance only), and the wires between them keep the top cell's estimated loads. ISINK comes from the datasheet's application circuit (datasheet section 2.1, and section 1.9 below). The last column names the extracted blocks behind each figure. The ratio bench holds cancel_array alone, and the leakage bench holds test_mux with tia_feedback's schematic. Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
+The figures below come from `signoff run signoff/calla_sink.toml`, in which all eight analog blocks (cancel_array, cancel_steer, half_unit, tia_opamp, tia_feedback, bias_mirror, test_mux and search_cmp) are simulated as extracted from their layouts (capacitance only), and the wires between them keep the top cell's estimated loads. ISINK comes from the datasheet's application circuit (datasheet section 2.1, and section 1.9 below). The last column names the extracted blocks behind each figure. The ratio bench holds cancel_array alone, and the leakage bench holds test_mux with tia_feedback, both extracted. Each is the worst over the corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples where the row has them.
 
 | figure | limit | worst | where | extracted |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from `signoff run signoff/calla_sink.toml`, in which all 
 | TIA phase margin, CANCEL=0 and 7 | at least 55 deg | 72.3 deg | ff_hot | all eight blocks |
 | TIA phase margin in test mode, tester on TPAD | at least 55 deg | 76.1 deg | ff_hot | all eight blocks |
 | closed-loop bandwidth | at least 40 kHz | 63.8 kHz | ss_cold | all eight blocks |
-| test-switch leakage into IN | at most 100 pA | 0.38 pA | ff_hot | test mux |
+| test-switch leakage into IN | at most 100 pA | 0.38 pA | ff_hot | test mux and feedback network |
 | supply current, ISINK and IBIAS included | at most 160 uA | 90.6 uA | tt | all eight blocks |
 | residual transimpedance at tt | 196 to 204 kOhm | 199.7 kOhm | tt | all eight blocks |
 | residual transimpedance | 160 to 240 kOhm | 177.2 kOhm | ff_hot | all eight blocks |
@@ -94,13 +94,13 @@ The fast search at tt finds code 4 for 4.2 uA of light in 99 us. The plot is dra
 
 ![search bench at tt](doc/plots/search_tt.png)
 
-The main bench at tt shows OUT following the residual with the 7 uA of DC cancelled. The plot is made by `make plots` (tools/plot_main.py) from a run of the main bench at tt on the same netlists.
+The main bench at tt shows OUT following the residual with the 7 uA of DC cancelled. The plot is made by `make plots` (tools/plot_main.py) from a run of the main bench at tt. Both plots were last drawn with four blocks extracted and an ideal ISINK, before the steering, the half unit, the test mux and the comparator were drawn, and have not been redrawn since.
 
 ![main bench at tt](doc/plots/main_tt.png)
 
 `signoff run signoff/cancel_array.toml` signs off the drawn array alone with SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match of 153 devices and 9 ports in Magic and netgen, 506.5 fF of extracted wiring, and a worst ratio error of 0.43 % at ss_cold over 30 samples at each corner on the extracted netlist.
 
-`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, lists nothing open. When the test ratio and the search thresholds moved to static benches, `.ci/run` on a clean clone fell from 1,178 s to 838 s (14.0 minutes) on this 8-core machine, in two runs made one after the other, and the spec phase from 8,111 s to 5,108 s summed over the run folders (run.sp to run.log), 37 % less (datasheet section 10). Those runs came before tia_opamp and bias_mirror were drawn. With all four drawn blocks extracted, `.ci/run` on a clean clone took 791 s (13.2 minutes) on the same machine, and the spec phase of `signoff run signoff/calla_sink.toml` summed 4,562 s over its run folders (`tools/run_times.py`). Its five planted faults are caught: a bit-2 select wired to bit 1 (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ, 179.97 kOhm at tt), a half unit of 11 segments that raises every search threshold by about 0.24 unit (row search_threshold), a controller that closes the series gate on the edge that opens the shunt (row logic_bench) and the comparator's inputs swapped (row search_full_scale).
+`signoff run signoff/calla_sink.toml` ends SIGNOFF PASS, as do the configurations of the eight drawn blocks. `signoff/pending`, which CI prints, lists nothing open. `.ci/run` on a clean clone with all eight blocks drawn took 992 s (16.5 minutes) on this 8-core machine, against 665 s for the commit before the last four blocks were drawn, run alone on the same machine an hour earlier. The spec phase of `signoff run signoff/calla_sink.toml` summed 3,937 s over its run folders (`tools/run_times.py`) against 3,922 s, 0.4 % more. The comparator's 93 runs left that configuration for search_cmp's own, where they took 1,116 s on the drawn comparator against 778 s on its schematic, so all configurations together summed 5,108 s against 3,968 s (datasheet section 10). Its five planted faults are caught, four of them patches to a drawing script: a bit-2 unit's switches drawn on bit 1's gate lines (row thd_rest), every segment of the drawn feedback row 10 % short (row main_gain_typ), a drawn half unit of 11 segments that raises every search threshold by about 0.24 unit (row search_threshold), the comparator's inputs swapped in its drawing (row search_full_scale), and a controller that closes the series gate on the edge that opens the shunt (row logic_bench).
 
 ### 1.1 Array layout
 
