@@ -702,12 +702,15 @@ the specification defines it. In the circuit each unit's cascode holds
 the unit's VDS near 0.14 V at ss_cold (design review T3), far below the
 VDS of the diode-connected reference leg, so the units run further below
 the reference leg. Row unit_error_circuit reads each unit's current
-through its cascode in the whole circuit (``signoff run``, the four drawn
-blocks extracted) at CANCEL=7 with 7 uA and compares it with the host's ISINK current over
-seven. It gives -0.396 % to -0.411 % over the corners, against about
--0.20 % on the ratio bench without mismatch (the model's unit_error_pct
-at ss_cold), and at most 0.655 % with 30 mismatch samples at each corner
-(row unit_error_circuit_mismatch). That 0.4 % of 7 uA is about 5.6 mV of
+through its cascode in the whole circuit (``signoff run``, the eight
+drawn blocks extracted) at CANCEL=7 with 7 uA and compares it with the
+host's ISINK current over seven. The offset bench wires calla_core itself
+with a 0 V meter in each unit's drain line, because the drawn steering's
+devices carry extracted names, and tests/test_offset_core.py holds that
+copy to the top cell. It gives -0.396 % to -0.411 % over the corners,
+against about -0.20 % on the ratio bench without mismatch (the model's
+unit_error_pct at ss_cold), and at most 0.689 % with 30 mismatch samples
+at each corner (row unit_error_circuit_mismatch). That 0.4 % of 7 uA is about 5.6 mV of
 the output offset at CANCEL=7.
 
 Row supply_sensitivity gives the current into IN that moves OUT as 1 mV
