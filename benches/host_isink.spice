@@ -41,7 +41,8 @@ cpole    g2       vdd      {1/(2*3.14159265*boost_pole*rboost)}
 * replica's gate below ground. The host filters the replica's gate
 * through a noiseless 1 MOhm into 10 uF, a pole at 0.016 Hz, and buffers
 * it onto g1. A 1 TOhm filter would leave g1 held only by the device's
-* gate leakage, and Newton then fails at every point of a DC sweep. A
+* gate leakage, and dynamic gmin stepping then fails at most points of a
+* DC sweep. A
 * power-up buffer drives the filter to the replica during the first 50 us
 * of a transient, from the supply so that the replica is not loaded, and
 * is off at every operating point and small-signal analysis.

@@ -258,8 +258,9 @@ The following table gives its devices.
        filter in the first 50 us of a transient.
 
 The source's own bench (benches/host_isink.sp, ``signoff sim
-signoff/calla_sink.toml host_isink --corner tt,ss_cold,ff_hot``) holds
-the pin 0.57 V below VDD at every corner and gives the figures below.
+signoff/calla_sink.toml host_isink --corner tt,ss_cold,ff_hot``, the
+circuit as a schematic, since it has no layout) holds the pin 0.57 V
+below VDD at every corner and gives the figures below.
 Compliance is the least voltage across the source at which its current
 stays within 1 % of its value with 0.57 V across it.
 
@@ -1351,9 +1352,9 @@ the NMOS and 0.725 um2 on the PMOS against 1.45 um2 each before. S3
 stands beside S2, so the middle node is one short metal3 track. The
 schematic now gives S2 as two instances per polarity with the drawn
 junctions, because the kit's models choose their parameters by instance
-width, so two 2.5 um fingers do not simulate as one 5 um device. S2's
-on-resistance at ss_cold rose from 0.74 kOhm to 0.87 kOhm with it, and S1
-and S2 together give 1.30 kOhm. The block is 30.2 um by 35.8 um
+width, so two 2.5 um fingers do not simulate as one 5 um device. The
+test ratio, which S1's and S2's resistance would move, stays within its
+row with the split S2 (section 7). The block is 30.2 um by 35.8 um
 (1,083 um2), with 2.55 fF of wiring on IN and 11.7 fF on the middle node.
 
 .. image:: plots/test_mux.png

@@ -91,8 +91,9 @@ ISINK bias node held only by gate leakage
    device's gate leakage, Newton failed at 135 of the 162 points of the
    VCM bench's sweeps at CANCEL=7, and gmin stepping had to find each
    one, so the bench took 270 s a run against 123 s with an ideal ISINK.
-   The filter is now 1 MOhm into 10 uF, buffered onto the gate, and no
-   point needs gmin stepping.
+   The filter is now 1 MOhm into 10 uF, buffered onto the gate, and
+   dynamic gmin stepping succeeds at every point, as it did with an ideal
+   ISINK.
 
 Feedback resistor body on a global node
    tia_feedback had no vss pin, so its res_high_po bodies were tied to node 0
@@ -238,6 +239,16 @@ ISINK source off after a supply ramp
    at 0.016 V (rest -784 mV). The switch is now a buffer that drives the
    filter from the supply to the replica's voltage without loading it, and
    OUT settles 0.033 ms after the ramp.
+
+Raised Newton limits slowed every gmin step
+   While the ISINK source still failed some operating points, the front
+   end's configuration raised ngspice's Newton limits (itl1 500, itl2
+   200). The failures were then traced to the source's ideal reference
+   current and its leakage-held gate, and both were fixed, but the raised
+   limits stayed and slowed dynamic gmin stepping, which every VCM sweep
+   point uses: the VCM bench took 118 s a run at tt against 52 s without
+   them. The limits are gone, and the runs at ss_cold, tt and ff_hot with
+   30 mismatch samples that had failed converge with the defaults.
 
 Test-mode plot run refused its reset row
    ``make plots`` first ran the testmode_sequence bench with reset_case

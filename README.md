@@ -196,7 +196,7 @@ The benches hold the IP to the conditions in the following table.
 | OUT load | 2 pF sampling stage |
 | tester on TPAD | 100 pF in parallel with 10 MOhm to ground, assumed |
 | VCM | 0.80 V from the host reference through 50 Ohm |
-| ISINK | 7 uA from the datasheet's application circuit (section 2.1), a degenerated pfet_01v8 source with a regulated cascode of kit devices, on a supply branch of its own that carries the same supply; 7.000 uA, 1.64 to 1.81 GOhm, 95 to 120 pA rms from 1 Hz to 20 kHz with flicker and 0.30 V of compliance on its own bench (benches/host_isink.sp) |
+| ISINK | 7 uA from the datasheet's application circuit (section 2.1), a degenerated pfet_01v8 source with a regulated cascode of kit devices, on a supply branch of its own that carries the same supply; 7.000 uA, 1.64 to 1.81 GOhm, 95 to 120 pA rms from 1 Hz to 20 kHz with flicker and 0.30 V of compliance on its own bench (`signoff sim signoff/calla_sink.toml host_isink` at the three corners, schematic) |
 | IBIAS | 2 uA host current, drawn from VDD, with 0.1 V of compliance and 100 MOhm to VDD in the bench |
 | SEL, HALF, STROBE, TSER, TSHUNT, TOUT | from calla_ctrl in Icarus through kit buffers (sky130_fd_sc_hd__buf_2) in the testmode_sequence, startup and search benches; VDD-referred logic levels through 1 kOhm in the others, with STROBE low and HALF low except in the search-threshold bench |
 | CMP | read by a kit buffer (sky130_fd_sc_hd__buf_1) in every bench, and by calla_ctrl behind it where calla_ctrl runs |
